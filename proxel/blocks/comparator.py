@@ -1,0 +1,74 @@
+"""Preamplifier, StrongARM latch and SR latch."""
+
+from proxel import layout as lay
+from proxel.primitives import matched_pair
+
+PORTS = ["INP", "INN", "VB", "STROBE", "OUT", "VDD", "GND"]
+
+
+def load_chain(name, top, bottom, segments, w, l):
+    """Series rhigh segments from `top` down to `bottom`, alternating ends."""
+    nets = [top] + [f"{name.lower()}{k}" for k in range(1, segments)] + [bottom]
+    return [lay.rhigh(f"{name}{k}", nets[k], nets[k + 1], w, l) for k in range(segments)]
+
+
+def devices(sizes):
+    pre = sizes["preamp"]
+    latch = sizes["latch"]
+    sr = sizes["sr"]
+    n, p = lay.nmos, lay.pmos
+
+    # preamplifier, pair in common centroid with the tail beside it
+    pair = matched_pair.row("M", "nmos", {"d": "OP", "g": "INP", "s": "TAIL"}, {"d": "ON", "g": "INN", "s": "TAIL"},
+                            pre["pair_w"], pre["pair_l"], pre["pair_ng"])
+    tail = n("MT", "TAIL", "VB", "GND", pre["tail_w"], pre["tail_l"], pre["tail_ng"])
+    row_pre = pair[:-1] + [tail, pair[-1]]
+
+    # loads, each as a chain of segments
+    segments = pre["load_segments"]
+    loads_p = load_chain("RP", "VDD", "OP", segments, pre["load_w"], pre["load_l"])
+    loads_n = load_chain("RN", "VDD", "ON", segments, pre["load_w"], pre["load_l"])
+    row_load = loads_p + loads_n
+
+    # latch and SR latch, mirrored about the latch tail
+    nl, pl = latch["n_w"], latch["p_w"]
+    row_n = [
+        lay.tap("TN1", "ptap", "GND"),
+        n("SN1", "OUT", "Q1", "sn1", sr["n_w"], sr["n_l"]),
+        n("SN2", "sn1", "OUTB", "GND", sr["n_w"], sr["n_l"]),
+        n("LN1", "Q1", "Q2", "P1", nl, latch["n_l"]),
+        n("LI1", "P1", "ON", "LS", latch["in_w"], latch["in_l"], latch["in_ng"]),
+        n("LT", "LS", "STROBE", "GND", latch["tail_w"], latch["tail_l"], latch["tail_ng"]),
+        n("LI2", "P2", "OP", "LS", latch["in_w"], latch["in_l"], latch["in_ng"]),
+        n("LN2", "Q2", "Q1", "P2", nl, latch["n_l"]),
+        n("SN4", "sn3", "OUT", "GND", sr["n_w"], sr["n_l"]),
+        n("SN3", "OUTB", "Q2", "sn3", sr["n_w"], sr["n_l"]),
+        lay.tap("TN2", "ptap", "GND"),
+    ]
+    row_p = [
+        lay.tap("TP1", "ntap", "VDD"),
+        p("SP1", "OUT", "Q1", "VDD", sr["p_w"], sr["p_l"]),
+        p("SP2", "OUT", "OUTB", "VDD", sr["p_w"], sr["p_l"]),
+        p("LR3", "P1", "STROBE", "VDD", latch["r_w"], latch["r_l"]),
+        p("LR1", "Q1", "STROBE", "VDD", latch["r_w"], latch["r_l"]),
+        p("LP1", "Q1", "Q2", "VDD", pl, latch["p_l"]),
+        p("LP2", "Q2", "Q1", "VDD", pl, latch["p_l"]),
+        p("LR2", "Q2", "STROBE", "VDD", latch["r_w"], latch["r_l"]),
+        p("LR4", "P2", "STROBE", "VDD", latch["r_w"], latch["r_l"]),
+        p("SP4", "OUTB", "OUT", "VDD", sr["p_w"], sr["p_l"]),
+        p("SP3", "OUTB", "Q2", "VDD", sr["p_w"], sr["p_l"]),
+        lay.tap("TP2", "ntap", "VDD"),
+    ]
+    return [row_pre, row_load, row_n, row_p]
+
+
+def build(layout, sizes, name="comparator"):
+    """Returns (cell, spice) for the comparator drawn from `sizes`."""
+    rows = devices(sizes)
+    builder = lay.Builder(layout, name)
+    for row in rows:
+        builder.row(row)
+    cell = builder.build(labels=PORTS, nwell_rows=(3,))
+    flat = [d for row in rows for d in row]
+    spice = lay.subckt(name, PORTS, flat)
+    return cell, spice
