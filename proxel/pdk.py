@@ -37,24 +37,23 @@ def _import_pycells(python):
     saved_stdin = sys.stdin
     saved_tempdir = tempfile.tempdir
 
-    # the kit's preprocessor reads sys.stdin.encoding, so stand in a null
-    # input when the process has none (CI runs without one)
-    if sys.stdin is None:
-        sys.stdin = open(os.devnull, encoding='utf-8')
-
     # the preprocessor writes fixed file names into the temporary folder and
     # deletes them again, so two processes loading at once would collide
     with tempfile.TemporaryDirectory(prefix='proxel-pdk-') as scratch:
         tempfile.tempdir = scratch
+
+        # the kit reads its own sources in the encoding of sys.stdin, which
+        # fails when the process has no standard input
+        sys.stdin = open(os.devnull, encoding='utf-8')
+
         try:
             import sg13g2_pycell_lib  # noqa: F401
         except (ImportError, SystemExit) as error:
             raise PdkError(f'could not load the PCells from {python}: {error}') from error
         finally:
+            sys.stdin.close()
+            sys.stdin = saved_stdin
             tempfile.tempdir = saved_tempdir
-            if sys.stdin is not saved_stdin:
-                sys.stdin.close()
-                sys.stdin = saved_stdin
 
 
 @functools.cache
