@@ -3,7 +3,7 @@
 A block is a list of rows of devices. Gate pins leave their device upwards and
 source, drain and resistor pins downwards on Metal2 stubs, and every net runs on
 one Metal3 track in each channel it touches. Nets that touch several channels
-are joined by Metal2 trunks right of the rows.
+are joined by Metal4 trunks over the rows.
 """
 
 from dataclasses import dataclass, field
@@ -20,6 +20,7 @@ GATPOLY = (5, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
+METAL4 = (50, 0)
 NWELL = (31, 0)
 THICKGATEOX = (44, 0)
 METAL3_LABEL = (30, 25)
@@ -29,7 +30,7 @@ METAL2_LABEL = (10, 25)
 STUB_WIDTH = 200
 TRACK_WIDTH = 200
 TRACK_PITCH = 620
-TRUNK_PITCH = 900
+TRUNK_PITCH = 700
 CLEARANCE = 700
 STUB_CONFLICT = 800
 DEVICE_GAP = 300
@@ -89,7 +90,19 @@ class Placed:
     cell: db.Cell
     x: int = 0
     y: int = 0
+    mirror: bool = False
     pins: list = field(default_factory=list)
+
+    @property
+    def trans(self):
+        """Places the cell's bounding box with its lower left corner at (x, y)."""
+        box = self.cell.bbox()
+        if self.mirror:
+            return db.Trans(db.Trans.M90, db.Vector(self.x + box.right, self.y - box.bottom))
+        return db.Trans(db.Vector(self.x - box.left, self.y - box.bottom))
+
+    def bbox(self):
+        return self.cell.bbox().transformed(self.trans)
 
 
 def nmos(name, d, g, s, w, l, ng=1, b="GND"):
@@ -166,10 +179,10 @@ class Builder:
         boxes = (it.shape().bbox().transformed(it.trans()) for it in cell.begin_shapes_rec(index).each())
         return sorted(boxes, key=lambda b: (b.left, b.bottom))
 
-    def _pins(self, placed):
-        device, cell = placed.device, placed.cell
+    def _local_pins(self, device, cell):
+        """Pins in the cell's own coordinates, and the gate bar of a MOS device."""
         metal = self._shapes(cell, METAL1)
-        pins = []
+        pins, bar = [], None
         if device.kind in ("nmos", "pmos"):
             active = max(self._shapes(cell, ACTIV), key=lambda b: b.area())
             strips = sorted({(b.left, b.right) for b in metal if b.bottom >= active.bottom and b.top <= active.top
@@ -177,22 +190,13 @@ class Builder:
             for index, (left, right) in enumerate(strips):
                 net = device.nets["s"] if index % 2 == 0 else device.nets["d"]
                 pins.append(Pin(net, (left + right) // 2, active.bottom + 150, False))
-            fingers = [b for b in self._shapes(cell, GATPOLY)]
-            fingers = sorted({(b.left, b.right) for b in fingers})
-            x0, x1 = fingers[0][0], fingers[-1][1]
-            top = active.top
-            placed.gate_bar = db.Box(x0, top + GATE_BAR_LOW, x1, top + GATE_BAR_HIGH)
-            for left, right in fingers:
-                self.box(GATPOLY, placed.x + left, placed.y + top, placed.x + right, placed.y + top + GATE_BAR_LOW + 10)
-            self.box(GATPOLY, placed.x + x0, placed.y + top + GATE_BAR_LOW, placed.x + x1, placed.y + top + GATE_BAR_HIGH)
-            gate_x = (x0 + x1) // 2
-            if device.ng % 2 == 0 and len(fingers) > 1:
+            fingers = sorted({(b.left, b.right) for b in self._shapes(cell, GATPOLY)})
+            gate_x = (fingers[0][0] + fingers[-1][1]) // 2
+            if device.ng % 2 == 0:
                 gate_x = (fingers[0][0] + fingers[0][1]) // 2
-            gate_y = top + (GATE_BAR_LOW + GATE_BAR_HIGH) // 2
-            self.put_via("GatPoly", "Metal2", placed.x + gate_x, placed.y + gate_y)
-            self.box(METAL1, placed.x + gate_x - 200, placed.y + gate_y - 150,
-                     placed.x + gate_x + 200, placed.y + gate_y + 150)
+            gate_y = active.top + (GATE_BAR_LOW + GATE_BAR_HIGH) // 2
             pins.append(Pin(device.nets["g"], gate_x, gate_y, True))
+            bar = (fingers, active.top)
         elif device.kind == "rhigh":
             low, high = metal[0], metal[-1]
             if low.bottom > high.bottom:
@@ -202,135 +206,133 @@ class Builder:
         else:
             pad = max(metal, key=lambda b: b.area())
             pins.append(Pin(device.nets["t"], pad.center().x, pad.center().y, False))
-        for pin in pins:
-            pin.x += placed.x
-            pin.y += placed.y
-            if device.kind != "nmos" and device.kind != "pmos" or not pin.up:
-                self.put_via("Metal1", "Metal2", pin.x, pin.y)
-        return pins
+        return pins, bar
 
-    def row(self, devices):
-        self.rows.append(devices)
+    def _world_pins(self, placed):
+        pins, _ = self._local_pins(placed.device, placed.cell)
+        moved = []
+        for pin in pins:
+            point = placed.trans * db.Point(pin.x, pin.y)
+            moved.append(Pin(pin.net, point.x, point.y, pin.up))
+        return moved
+
+    def _draw_pins(self, placed):
+        pins, bar = self._local_pins(placed.device, placed.cell)
+        trans = placed.trans
+
+        # gate bar and contact
+        if bar:
+            fingers, top = bar
+            for left, right in fingers:
+                self.box_at(trans, GATPOLY, left, top, right, top + GATE_BAR_LOW + 10)
+            self.box_at(trans, GATPOLY, fingers[0][0], top + GATE_BAR_LOW, fingers[-1][1], top + GATE_BAR_HIGH)
+        world = self._world_pins(placed)
+        for pin in world:
+            if pin.up and bar:
+                self.put_via("GatPoly", "Metal2", pin.x, pin.y)
+                self.box(METAL1, pin.x - 200, pin.y - 150, pin.x + 200, pin.y + 150)
+            else:
+                self.put_via("Metal1", "Metal2", pin.x, pin.y)
+        return world
+
+    def box_at(self, trans, spec, left, bottom, right, top):
+        box = db.Box(left, bottom, right, top).transformed(trans)
+        self.cell.shapes(self.layer(spec)).insert(box)
+
+    def row(self, devices, mirror=False):
+        """Adds a row, left to right; with mirror the right half is drawn mirrored."""
+        self.rows.append((devices, mirror))
 
     # placement and routing
 
     def build(self, labels=(), nwell_rows=()):
-        layout = self.layout
         channels = len(self.rows) + 1
-        placed_rows = []
-        cells = [[self._device_cell(d) for d in row] for row in self.rows]
 
-        # widths and heights
-        row_boxes = []
-        for row_cells in cells:
-            height_low = min(c.bbox().bottom for c in row_cells)
-            height_high = max(c.bbox().top for c in row_cells)
-            row_boxes.append((height_low, height_high))
-
-        # nets by channel, filled in as rows are placed, then channels sized
+        # x placement, rows centred on the widest
         placed_rows = []
-        for devices, row_cells in zip(self.rows, cells):
+        for devices, mirror in self.rows:
             x = 0
             placed = []
-            for device, cell in zip(devices, row_cells):
-                box = cell.bbox()
-                placed.append(Placed(device, cell, x - box.left, 0))
-                x += box.width() + (RESISTOR_GAP if device.kind == "rhigh" else DEVICE_GAP)
+            half = len(devices) // 2
+            for index, device in enumerate(devices):
+                cell = self._device_cell(device)
+                flip = mirror and index >= len(devices) - half
+                placed.append(Placed(device, cell, x, 0, flip))
+                gap = RESISTOR_GAP if device.kind == "rhigh" else DEVICE_GAP
+                x += cell.bbox().width() + gap
             placed_rows.append(placed)
-
-        width = max(p[-1].x + p[-1].cell.bbox().right for p in placed_rows)
+        width = max(p[-1].bbox().right for p in placed_rows)
         for placed in placed_rows:
-            row_width = placed[-1].x + placed[-1].cell.bbox().right
-            shift = (width - row_width) // 2
+            shift = (width - placed[-1].bbox().right) // 2
             for item in placed:
                 item.x += shift
 
-        # vertical positions, channel by channel
+        # y placement, channel by channel, with tracks ordered per channel
         y = 0
-        channel_nets = [dict() for _ in range(channels)]
-        track_y = [None] * channels
-        for index, placed in enumerate(placed_rows):
-            below = self._channel_order(index, placed_rows)
-            track_y[index] = [y + CLEARANCE + k * TRACK_PITCH for k in range(len(below))]
-            channel_nets[index] = {net: track_y[index][k] for k, net in enumerate(below)}
-            y += 2 * CLEARANCE + max(0, len(below) - 1) * TRACK_PITCH
-            low, high = row_boxes[index]
-            for item in placed:
-                item.y = y - low
-            y += high - low
-        top = self._channel_order(len(placed_rows), placed_rows)
-        track_y[-1] = [y + CLEARANCE + k * TRACK_PITCH for k in range(len(top))]
-        channel_nets[-1] = {net: track_y[-1][k] for k, net in enumerate(top)}
-        height = y + 2 * CLEARANCE + max(0, len(top) - 1) * TRACK_PITCH
+        channel_nets = []
+        for index in range(channels):
+            order = self._order_or_shift(index, placed_rows)
+            channel_nets.append({net: y + CLEARANCE + k * TRACK_PITCH for k, net in enumerate(order)})
+            y += 2 * CLEARANCE + max(0, len(order) - 1) * TRACK_PITCH
+            if index < len(placed_rows):
+                placed = placed_rows[index]
+                low = min(item.cell.bbox().bottom for item in placed)
+                high = max(item.cell.bbox().top for item in placed)
+                for item in placed:
+                    item.y = y + item.cell.bbox().bottom - low
+                y += high - low
+        self.height = y
 
-        # instances and pins
-        for placed in placed_rows:
-            for item in placed:
-                self.cell.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(db.Point(item.x, item.y))))
-                item.pins = self._pins(item)
-
-        # stubs and tracks
+        # instances, pins and stubs
         spans = {}
         for index, placed in enumerate(placed_rows):
             for item in placed:
+                self.cell.insert(db.CellInstArray(item.cell.cell_index(), item.trans))
+                item.pins = self._draw_pins(item)
                 for pin in item.pins:
                     channel = index + 1 if pin.up else index
-                    ty = channel_nets[channel][pin.net]
-                    low, high = sorted((pin.y, ty))
+                    track = channel_nets[channel][pin.net]
+                    low, high = sorted((pin.y, track))
                     self.box(METAL2, pin.x - STUB_WIDTH // 2, low, pin.x + STUB_WIDTH // 2, high)
-                    self.put_via("Metal2", "Metal3", pin.x, ty)
+                    self.put_via("Metal2", "Metal3", pin.x, track)
                     spans.setdefault((channel, pin.net), []).append(pin.x)
 
-        # trunks for nets in several channels
+        # trunks on Metal4 for nets in several channels
         channels_of = {}
         for channel, net in spans:
             channels_of.setdefault(net, []).append(channel)
-        trunk_nets = sorted(net for net, chans in channels_of.items() if len(chans) > 1)
-        trunk_x = {net: width + CLEARANCE + k * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
+        trunk_x = self._trunks(spans, channels_of, width)
+
+        # tracks
         for (channel, net), xs in spans.items():
-            ty = channel_nets[channel][net]
+            track = channel_nets[channel][net]
+            xs = xs + ([trunk_x[net]] if net in trunk_x else [])
             left, right = min(xs), max(xs)
             if right - left < MIN_TRACK:
                 middle = (left + right) // 2
                 left, right = middle - MIN_TRACK // 2, middle + MIN_TRACK // 2
+            self.box(METAL3, left - TRACK_WIDTH // 2, track - TRACK_WIDTH // 2, right + TRACK_WIDTH // 2,
+                     track + TRACK_WIDTH // 2)
             if net in trunk_x:
-                right = trunk_x[net]
-                self.put_via("Metal2", "Metal3", right, ty)
-            self.box(METAL3, left - TRACK_WIDTH // 2, ty - TRACK_WIDTH // 2, right + TRACK_WIDTH // 2, ty + TRACK_WIDTH // 2)
+                self.put_via("Metal3", "Metal4", trunk_x[net], track)
         for net, x in trunk_x.items():
             ys = [channel_nets[c][net] for c in channels_of[net]]
-            self.box(METAL2, x - STUB_WIDTH // 2, min(ys), x + STUB_WIDTH // 2, max(ys))
+            self.box(METAL4, x - STUB_WIDTH // 2, min(ys) - 150, x + STUB_WIDTH // 2, max(ys) + 150)
 
         # wells and oxide
-        total_width = width + (CLEARANCE + len(trunk_nets) * TRUNK_PITCH if trunk_nets else 0)
         for index in nwell_rows:
-            placed = placed_rows[index]
-            boxes = [item.cell.bbox().moved(db.Vector(item.x, item.y)) for item in placed]
-            region = db.Region()
-            for item, box in zip(placed, boxes):
-                region.insert(box)
+            region = db.Region([item.bbox() for item in placed_rows[index]])
             self.box(NWELL, *self._bounds(region.sized(NWELL_MARGIN)))
-        hv_region = db.Region()
         for placed in placed_rows:
-            for item in placed:
-                if item.device.kind in ("nmos", "pmos"):
-                    hv_region.insert(item.cell.bbox().moved(db.Vector(item.x, item.y)))
-        if not hv_region.is_empty():
-            for index, placed in enumerate(placed_rows):
-                boxes = db.Region()
-                for item in placed:
-                    if item.device.kind in ("nmos", "pmos", "ptap", "ntap"):
-                        boxes.insert(item.cell.bbox().moved(db.Vector(item.x, item.y)))
-                if any(item.device.kind in ("nmos", "pmos") for item in placed):
-                    self.box(THICKGATEOX, *self._bounds(boxes.sized(TGO_MARGIN)))
+            if any(item.device.kind in ("nmos", "pmos") for item in placed):
+                region = db.Region([item.bbox() for item in placed if item.device.kind != "rhigh"])
+                self.box(THICKGATEOX, *self._bounds(region.sized(TGO_MARGIN)))
 
         # port labels on their tracks
         for net in labels:
             for channel in range(channels):
-                if net in channel_nets[channel] and (channel, net) in spans:
-                    ty = channel_nets[channel][net]
-                    x = min(spans[(channel, net)])
-                    text = db.Text(net, db.Trans(db.Point(x, ty)))
+                if (channel, net) in spans:
+                    text = db.Text(net, db.Trans(db.Point(min(spans[(channel, net)]), channel_nets[channel][net])))
                     self.cell.shapes(self.layer(METAL3_LABEL)).insert(text)
                     break
             else:
@@ -338,46 +340,63 @@ class Builder:
         self.placed_rows = placed_rows
         return self.cell
 
+    def _trunks(self, spans, channels_of, width):
+        """Trunk positions near each net's median pin, kept a trunk pitch apart.
+
+        Nets are placed in order of their distance from the centre, so that a
+        net and its mirror image are placed as a pair.
+        """
+        centre = width // 2
+        wanted = {}
+        for net, chans in channels_of.items():
+            if len(chans) < 2:
+                continue
+            xs = sorted(x for c in chans for x in spans[(c, net)])
+            wanted[net] = xs[len(xs) // 2]
+        taken = []
+        placed = {}
+        for net in sorted(wanted, key=lambda n: (abs(wanted[n] - centre), wanted[n])):
+            x = wanted[net]
+            step = 0
+            while True:
+                for candidate in (x + step, x - step) if x >= centre else (x - step, x + step):
+                    if all(abs(candidate - other) >= TRUNK_PITCH for other in taken):
+                        x = candidate
+                        break
+                else:
+                    step += 100
+                    continue
+                break
+            taken.append(x)
+            placed[net] = x
+        return placed
+
+    def _order_or_shift(self, channel, placed_rows):
+        """Track order of a channel; shifts the row above it sideways while stubs cross in a cycle."""
+        error = None
+        for step in range(0, 12):
+            offset = (step + 1) // 2 * 250 * (1 if step % 2 else -1)
+            if channel < len(placed_rows):
+                for item in placed_rows[channel]:
+                    item.x += offset
+            try:
+                return self._channel_order(channel, placed_rows)
+            except ValueError as cycle:
+                error = cycle
+            if channel < len(placed_rows):
+                for item in placed_rows[channel]:
+                    item.x -= offset
+        raise error
+
     @staticmethod
     def _bounds(region):
         box = region.bbox()
         return box.left, box.bottom, box.right, box.top
 
     def _pin_columns(self, index, placed_rows, up):
-        """Pins of row `index` entering their channel, before placement in y."""
         if index < 0 or index >= len(placed_rows):
             return []
-        columns = []
-        for item in placed_rows[index]:
-            cell = item.cell
-            for pin in self._pin_preview(item):
-                if pin.up == up:
-                    columns.append((pin.net, pin.x + item.x))
-        return columns
-
-    def _pin_preview(self, item):
-        device, cell = item.device, item.cell
-        metal = self._shapes(cell, METAL1)
-        pins = []
-        if device.kind in ("nmos", "pmos"):
-            active = max(self._shapes(cell, ACTIV), key=lambda b: b.area())
-            strips = sorted({(b.left, b.right) for b in metal if b.bottom >= active.bottom and b.top <= active.top
-                             and b.height() == active.height()})
-            for index, (left, right) in enumerate(strips):
-                net = device.nets["s"] if index % 2 == 0 else device.nets["d"]
-                pins.append(Pin(net, (left + right) // 2, 0, False))
-            fingers = sorted({(b.left, b.right) for b in self._shapes(cell, GATPOLY)})
-            gate_x = (fingers[0][0] + fingers[-1][1]) // 2
-            if device.ng % 2 == 0 and len(fingers) > 1:
-                gate_x = (fingers[0][0] + fingers[0][1]) // 2
-            pins.append(Pin(device.nets["g"], gate_x, 0, True))
-        elif device.kind == "rhigh":
-            pins.append(Pin(device.nets["a"], metal[0].center().x, 0, False))
-            pins.append(Pin(device.nets["b"], metal[0].center().x, 0, True))
-        else:
-            pad = max(metal, key=lambda b: b.area())
-            pins.append(Pin(device.nets["t"], pad.center().x, 0, False))
-        return pins
+        return [(pin.net, pin.x) for item in placed_rows[index] for pin in self._world_pins(item) if pin.up == up]
 
     def _channel_order(self, channel, placed_rows):
         """Track order of a channel, bottom first.

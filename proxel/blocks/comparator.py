@@ -18,17 +18,18 @@ def devices(sizes):
     sr = sizes["sr"]
     n, p = lay.nmos, lay.pmos
 
-    # preamplifier, pair in common centroid with the tail beside it
+    # preamplifier, pair in common centroid between the two halves of the tail
     pair = matched_pair.row("M", "nmos", {"d": "OP", "g": "INP", "s": "TAIL"}, {"d": "ON", "g": "INN", "s": "TAIL"},
                             pre["pair_w"], pre["pair_l"], pre["pair_ng"])
-    tail = n("MT", "TAIL", "VB", "GND", pre["tail_w"], pre["tail_l"], pre["tail_ng"])
-    row_pre = pair[:-1] + [tail, pair[-1]]
+    half_w = pre["tail_w"] / 2
+    tails = [n(f"MT{k}", "TAIL", "VB", "GND", half_w, pre["tail_l"], pre["tail_ng"]) for k in (1, 2)]
+    row_pre = pair[:1] + tails[:1] + pair[1:-1] + tails[1:] + pair[-1:]
 
-    # loads, each as a chain of segments
+    # loads, each as a chain of segments, mirrored about the centre
     segments = pre["load_segments"]
     loads_p = load_chain("RP", "VDD", "OP", segments, pre["load_w"], pre["load_l"])
     loads_n = load_chain("RN", "VDD", "ON", segments, pre["load_w"], pre["load_l"])
-    row_load = loads_p + loads_n
+    row_load = loads_p + loads_n[::-1]
 
     # latch and SR latch, mirrored about the latch tail
     nl, pl = latch["n_w"], latch["p_w"]
@@ -67,7 +68,7 @@ def build(layout, sizes, name="comparator"):
     rows = devices(sizes)
     builder = lay.Builder(layout, name)
     for row in rows:
-        builder.row(row)
+        builder.row(row, mirror=True)
     cell = builder.build(labels=PORTS, nwell_rows=(3,))
     flat = [d for row in rows for d in row]
     spice = lay.subckt(name, PORTS, flat)

@@ -44,7 +44,7 @@ def build(layout, sizes, name="matched_pair"):
     nets_b = {"d": "DB", "g": "GB", "s": "S"}
     devices = row("M", "nmos", nets_a, nets_b, sizes["w"], sizes["l"], sizes.get("ng", 2))
     builder = lay.Builder(layout, name)
-    builder.row(devices)
+    builder.row(devices, mirror=True)
     ports = ["DA", "DB", "GA", "GB", "S", "GND"]
     cell = builder.build(labels=ports)
     spice = lay.subckt(name, ports, devices)

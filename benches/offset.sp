@@ -1,0 +1,53 @@
+comparator input offset by bisection on the differential input
+.param trim=0
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Ibias vdd vb 5u
+XMB vb vb 0 0 sg13_hv_nmos w=4u l=2u ng=2
+
+* inputs and strobe
+Vinp inp 0 {vcm + trim/2}
+Vinn inn 0 {vcm - trim/2}
+Vstrobe strobe 0 PULSE(0 {vdd} 50p 100p 100p 3n 10n)
+
+X1 inp inn vb strobe out vdd 0 comparator
+
+* OUT starts low, so that the search finds the input that turns it high.
+* The SR latch loads the latch outputs unequally, so the trip point depends on the previous decision.
+.ic v(out)=0
+* a guess near the supply spares the operating point a gmin stepping at every step
+.nodeset all={vdd}
+
+.control
+set low = -0.04
+set high = 0.04
+set raised = 0
+set lowered = 0
+
+* a 20 ps step shifts the trip point by about 0.2 mV; 10 ps is within 0.02 mV of 2 ps
+repeat 13
+  let trial = ($low + $high) / 2
+  alterparam trim = $&trial
+  reset
+  tran 10p 1n
+  let last = length(v(out)) - 1
+  if v(out)[last] > v(vdd)[last] / 2
+    set high = "$&trial"
+    set lowered = 1
+  else
+    set low = "$&trial"
+    set raised = 1
+  end
+end
+
+* an end of the range that never moved means the trip lies outside it
+if $raised and $lowered
+  let offset_mv = 1000 * ($low + $high) / 2
+  print offset_mv
+else
+  echo "offset: OUT does not change between -40 and +40 mV"
+end
+.endc
+
+.end
