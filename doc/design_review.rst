@@ -1,0 +1,69 @@
+Design review
+=============
+
+Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. A row whose cover names a block that is not built yet has its item in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - With a 25 uA tail and no shield switch, the follower returns about 100 fF of shield at 0.2 V/ns, so SHIELD ends PRE 0.4 to 0.7 V short of VDD. The shortfall is shared into the plate and the valley rises by about 0.5 V while the tracking row still passes. From a cold start the first decision does not depend on the finger.
+     - high
+     - A PMOS switch on PRE_N restores SHIELD together with the plate. PRE is 2.5 ns and EVAL 9.25 ns. The frontend bench starts from power-up and counts the first conversion.
+     - Not built yet. The frontend bench (rows tracking, tracking_mc, decisions, decisions_mc) and its shield error at the end of PRE, with the pixel.
+   * - 2
+     - EVAL of 5.75 ns leaves the valley shield 43 to 185 mV from the plate at the strobe, because a 1.8 V swing into about 100 fF at 25 uA takes 6.7 ns.
+     - high
+     - STROBE rises at 12.0 ns, 8.75 ns after EVAL starts. The tail carries 40 uA while on. Evaluation ends at the STROBE rising edge.
+     - Not built yet. Rows tracking and rv_diff at the STROBE edge, with the pixel.
+   * - 3
+     - A StrongARM pair large enough for the offset row draws 40 to 100 fC from its gates at the strobe. SHIELD drops 0.4 to 0.6 V, a lightly loaded VREF drops more, and a valley reads as a ridge.
+     - high
+     - A static preamplifier sits ahead of the StrongARM latch, so SHIELD and VREF see only the preamplifier's gates. Tracking and rv_diff are taken at the STROBE edge. The frontend bench loads VREF with eight comparators.
+     - The comparator's preamplifier is built (doc/comparator.rst). The decisions rows and the shield dip figure follow with the pixel.
+   * - 4
+     - At a common mode of 3.3 V a StrongARM pair alone integrates with 1.5 V or more of overdrive. The current-factor mismatch then adds about 3 mV to 3 mV of threshold mismatch, and 3 sigma reaches 12 to 14 mV. A threshold-only sizing model would not see it.
+     - high
+     - A preamplifier whose overdrive is set by its tail current. The offset budget is 2.8 mV rms at every common mode, with threshold and current-factor terms and the latch's share divided by the preamplifier gain.
+     - Row offset_3sigma, 40 samples at vcm 1.2, 2.25 and 3.3 V at three corners on the extracted comparator, in every sign-off run.
+   * - 5
+     - With the comparator on the buffer output, the shield_open fault is not caught. The buffer still follows the plate, the cut shield adds only 17 fF to Cp and rv_diff stays 448 to 588 mV. With the comparator on the cut shield the node has no DC path and the run may fail to converge.
+     - high
+     - The comparator taps the TopMetal1 shield through its own via stack and SHIELD is labelled on TopMetal1. The fault patch removes only the drive via stack. rshunt is set for every run alike.
+     - rshunt is set in signoff/pixel.toml for every run. The fault shield_open against rv_diff follows with the pixel.
+   * - 6
+     - The power budget counted the shield recharge beside the tail, though a 5-transistor buffer draws exactly its tail on average. Gating the tail off in PRE without a shield switch leaves the shield floating, and rv_diff falls to about 130 mV over successive conversions.
+     - medium
+     - The budget is 46.6 uA. The tail is gated only together with the shield switch.
+     - Not built yet. Rows pixel_current and rv_diff, with the pixel.
+   * - 7
+     - At ss_hot with Cs of 15 fF the valley is 1.19 to 1.33 V, at the buffer's floor and the comparator's common-mode edge. An NS island inside the shield couples about 1 fF to SHIELD, lowers the valley by 120 mV more and puts the peer equation 7% off.
+     - medium
+     - Cs is chosen at ss_hot with the lowest extracted Cp. Cs lies outside the shield footprint or is ringed by grounded TopMetal1. The peer carries every extracted term.
+     - The comparator's common-mode range from 1.2 V is covered by rows offset_3sigma and resolve at vcm 1.2 V. The valley level and the peer equation test follow with the plate stack and the pixel.
+   * - 8
+     - A 42 um shield covers 70.6% of the pixel, and a TopMetal1 fence strip raises it over the 70% maximum. A 40 um plate with one 20 um slit passes Slt.c but has 3.5% slit area, under the 6% of Slt.i. Both show only on a finished tile.
+     - medium
+     - The shield is at most 40 um, the fence stops at Metal5, and plates over 35 um carry 6% slit area. The structure check measures coverage after slits on all seven metals and the Slt.i ratio.
+     - Not built yet. The structure check and its tests, with the plate stack.
+   * - 9
+     - In the resolve bench the SR latch's state after the operating point is arbitrary. For one sign of the input OUT never crosses half VDD, the measurement fails, and the row can never be cleared.
+     - medium
+     - A first strobe with the opposite input sets OUT to the other state, and the second strobe is timed.
+     - Row resolve at vcm 1.2, 2.25 and 3.3 V, both signs, three corners, in every sign-off run. tests/test_bench_resolve.py checks that each sign measures its own edge.
+   * - 10
+     - A sign-off of 20 minutes on 8 cores would take up to 80 minutes on 2. The specification implies 123 frontend, 360 offset, 18 resolve, 3 noise and 3 compare runs plus the fault runs.
+     - medium
+     - The budget is stated per run (frontend 5 s, offset 2 s) and for CI as a whole (30 minutes on 8 cores, 60 on 2).
+     - The CI duration is printed by each stage of .ci/run and recorded in the closing note of each landing.
+   * - 11
+     - Two pixels abutted on a continuous Via1 to Via4 fence, with Metal1 to Metal4 kept under the plate, leave no path for the nine nets that cross the boundary (VDD, VB, VREF, PRE_N, RST, SHARE, SHARE_N, STROBE, OUT). Only the top metals pass over the fence, and TopMetal1 is nearly taken by the shield. The single pixel passes every check because its ports are labels inside the fence, so the fault shows only in the tile.
+     - high
+     - The fence must leave openings between via posts at defined port positions, matching on opposite edges, and the structure check must accept openings only there. LVS of a 2x2 abutment covers the connection.
+     - Not built yet. The rule stands in the pending rows planned:cell:via_fence and planned:check:structure.
