@@ -1,5 +1,4 @@
 comparator input offset by bisection on the differential input
-.param trim=0
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -7,8 +6,9 @@ Ibias vdd vb 5u
 XMB vb vb 0 0 sg13_hv_nmos w=4u l=2u ng=2
 
 * inputs and strobe
-Vinp inp 0 {vcm + trim/2}
-Vinn inn 0 {vcm - trim/2}
+Vcm cm 0 {vcm}
+Vhalfp inp cm 0
+Vhalfn cm inn 0
 Vstrobe strobe 0 PULSE(0 {vdd} 50p 100p 100p 3n 10n)
 
 X1 inp inn vb strobe out vdd 0 comparator
@@ -20,6 +20,7 @@ X1 inp inn vb strobe out vdd 0 comparator
 .nodeset all={vdd}
 
 .control
+* alter rather than alterparam and reset: a reset parses the kit's models again, about 45 ms a step
 set low = -0.04
 set high = 0.04
 set raised = 0
@@ -28,9 +29,10 @@ set lowered = 0
 * a 20 ps step shifts the trip point by about 0.2 mV; 10 ps is within 0.02 mV of 2 ps
 repeat 13
   let trial = ($low + $high) / 2
-  alterparam trim = $&trial
-  reset
-  tran 10p 1n
+  let half = trial / 2
+  alter vhalfp dc = $&half
+  alter vhalfn dc = $&half
+  tran 10p 3n
   let last = length(v(out)) - 1
   if v(out)[last] > v(vdd)[last] / 2
     set high = "$&trial"

@@ -40,6 +40,8 @@ TGO_MARGIN = 300
 NWELL_MARGIN = 400
 RESISTOR_GAP = 600
 MIN_TRACK = 800
+# a sensitive net's trunk keeps this far from a noisy net's trunk
+QUIET_PITCH = 2800
 
 
 def um(value):
@@ -245,8 +247,15 @@ class Builder:
 
     # placement and routing
 
-    def build(self, labels=(), nwell_rows=()):
+    def build(self, labels=(), nwell_rows=(), sensitive=(), noisy=()):
+        """Places and routes the rows.
+
+        A sensitive net (a high-impedance node) never takes the track next to a
+        noisy one (a node that swings rail to rail), and its Metal4 trunk keeps
+        QUIET_PITCH from a noisy trunk.
+        """
         channels = len(self.rows) + 1
+        self._sensitive, self._noisy = set(sensitive), set(noisy)
 
         # x placement, rows centred on the widest
         placed_rows = []
@@ -271,8 +280,8 @@ class Builder:
         y = 0
         channel_nets = []
         for index in range(channels):
-            order = self._order_or_shift(index, placed_rows)
-            channel_nets.append({net: y + CLEARANCE + k * TRACK_PITCH for k, net in enumerate(order)})
+            order = self._separate(self._order_or_shift(index, placed_rows))
+            channel_nets.append({net: y + CLEARANCE + k * TRACK_PITCH for k, net in enumerate(order) if net})
             y += 2 * CLEARANCE + max(0, len(order) - 1) * TRACK_PITCH
             if index < len(placed_rows):
                 placed = placed_rows[index]
@@ -340,6 +349,18 @@ class Builder:
         self.placed_rows = placed_rows
         return self.cell
 
+    def _clash(self, one, other):
+        return (one in self._sensitive and other in self._noisy) or (one in self._noisy and other in self._sensitive)
+
+    def _separate(self, order):
+        """The track order with an empty track wherever a sensitive net would lie next to a noisy one."""
+        spaced = []
+        for net in order:
+            if spaced and self._clash(spaced[-1], net):
+                spaced.append(None)
+            spaced.append(net)
+        return spaced
+
     def _trunks(self, spans, channels_of, width):
         """Trunk positions near each net's median pin, kept a trunk pitch apart.
 
@@ -360,14 +381,15 @@ class Builder:
             step = 0
             while True:
                 for candidate in (x + step, x - step) if x >= centre else (x - step, x + step):
-                    if all(abs(candidate - other) >= TRUNK_PITCH for other in taken):
+                    if all(abs(candidate - other) >= (QUIET_PITCH if self._clash(net, name) else TRUNK_PITCH)
+                           for name, other in taken):
                         x = candidate
                         break
                 else:
                     step += 100
                     continue
                 break
-            taken.append(x)
+            taken.append((net, x))
             placed[net] = x
         return placed
 

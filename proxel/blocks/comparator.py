@@ -1,9 +1,13 @@
-"""Preamplifier, StrongARM latch and SR latch."""
+"""Preamplifier, StrongARM latch and NOR latch."""
 
 from proxel import layout as lay
 from proxel.primitives import matched_pair
 
 PORTS = ["INP", "INN", "VB", "STROBE", "OUT", "VDD", "GND"]
+
+# the preamplifier's outputs sit on 160 kOhm loads; a femtofarad from a rail-to-rail node shifts them by millivolts
+SENSITIVE = ["OP", "ON"]
+NOISY = ["STROBE", "LS", "P1", "P2", "Q1", "Q2", "S1", "R1", "OUT", "OUTB", "x1", "x2"]
 
 
 def load_chain(name, top, bottom, segments, w, l):
@@ -31,33 +35,38 @@ def devices(sizes):
     loads_n = load_chain("RN", "VDD", "ON", segments, pre["load_w"], pre["load_l"])
     row_load = loads_p + loads_n[::-1]
 
-    # latch and SR latch, mirrored about the latch tail
+    # latch, output inverters and NOR latch, mirrored about the latch tail
+    # the inverters give both latch outputs the same load whatever OUT holds
     nl, pl = latch["n_w"], latch["p_w"]
     row_n = [
         lay.tap("TN1", "ptap", "GND"),
-        n("SN1", "OUT", "Q1", "sn1", sr["n_w"], sr["n_l"]),
-        n("SN2", "sn1", "OUTB", "GND", sr["n_w"], sr["n_l"]),
+        n("NC", "OUTB", "S1", "GND", sr["n_w"], sr["n_l"]),
+        n("ND", "OUTB", "OUT", "GND", sr["n_w"], sr["n_l"]),
+        n("IN1", "S1", "Q1", "GND", sr["inv_n_w"], sr["n_l"]),
         n("LN1", "Q1", "Q2", "P1", nl, latch["n_l"]),
         n("LI1", "P1", "ON", "LS", latch["in_w"], latch["in_l"], latch["in_ng"]),
         n("LT", "LS", "STROBE", "GND", latch["tail_w"], latch["tail_l"], latch["tail_ng"]),
         n("LI2", "P2", "OP", "LS", latch["in_w"], latch["in_l"], latch["in_ng"]),
         n("LN2", "Q2", "Q1", "P2", nl, latch["n_l"]),
-        n("SN4", "sn3", "OUT", "GND", sr["n_w"], sr["n_l"]),
-        n("SN3", "OUTB", "Q2", "sn3", sr["n_w"], sr["n_l"]),
+        n("IN2", "R1", "Q2", "GND", sr["inv_n_w"], sr["n_l"]),
+        n("NB", "OUT", "OUTB", "GND", sr["n_w"], sr["n_l"]),
+        n("NA", "OUT", "R1", "GND", sr["n_w"], sr["n_l"]),
         lay.tap("TN2", "ptap", "GND"),
     ]
     row_p = [
         lay.tap("TP1", "ntap", "VDD"),
-        p("SP1", "OUT", "Q1", "VDD", sr["p_w"], sr["p_l"]),
-        p("SP2", "OUT", "OUTB", "VDD", sr["p_w"], sr["p_l"]),
+        p("PC", "x2", "S1", "VDD", sr["p_w"], sr["p_l"]),
+        p("PD", "OUTB", "OUT", "x2", sr["p_w"], sr["p_l"]),
+        p("IP1", "S1", "Q1", "VDD", sr["inv_p_w"], sr["p_l"]),
         p("LR3", "P1", "STROBE", "VDD", latch["r_w"], latch["r_l"]),
         p("LR1", "Q1", "STROBE", "VDD", latch["r_w"], latch["r_l"]),
         p("LP1", "Q1", "Q2", "VDD", pl, latch["p_l"]),
         p("LP2", "Q2", "Q1", "VDD", pl, latch["p_l"]),
         p("LR2", "Q2", "STROBE", "VDD", latch["r_w"], latch["r_l"]),
         p("LR4", "P2", "STROBE", "VDD", latch["r_w"], latch["r_l"]),
-        p("SP4", "OUTB", "OUT", "VDD", sr["p_w"], sr["p_l"]),
-        p("SP3", "OUTB", "Q2", "VDD", sr["p_w"], sr["p_l"]),
+        p("IP2", "R1", "Q2", "VDD", sr["inv_p_w"], sr["p_l"]),
+        p("PB", "OUT", "OUTB", "x1", sr["p_w"], sr["p_l"]),
+        p("PA", "x1", "R1", "VDD", sr["p_w"], sr["p_l"]),
         lay.tap("TP2", "ntap", "VDD"),
     ]
     return [row_pre, row_load, row_n, row_p]
@@ -69,7 +78,7 @@ def build(layout, sizes, name="comparator"):
     builder = lay.Builder(layout, name)
     for row in rows:
         builder.row(row, mirror=True)
-    cell = builder.build(labels=PORTS, nwell_rows=(3,))
+    cell = builder.build(labels=PORTS, nwell_rows=(3,), sensitive=SENSITIVE, noisy=NOISY)
     flat = [d for row in rows for d in row]
     spice = lay.subckt(name, PORTS, flat)
     return cell, spice

@@ -1,0 +1,75 @@
+"""The ngspice runner: composing a deck and reading what ngspice printed."""
+
+import pytest
+
+from proxel import spice
+
+DECK = 'title line\nR1 a 0 1k\n.end\n'
+
+
+def test_corner_header_and_parameters():
+    text = spice.compose(DECK, 'ss_hot', {'vcm': 1.2})
+    lines = text.splitlines()
+    assert lines[0] == 'title line'
+    assert '.lib cornerMOShv.lib mos_ss' in lines
+    assert '.param vdd=3.135' in lines
+    assert '.param vcm=1.2' in lines
+    assert '.temp 85.0' in lines
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(spice.SpiceError, match='unknown corner'):
+        spice.compose(DECK, 'nokit_tt')
+
+
+def test_deck_that_sets_a_supplied_parameter_fails():
+    with pytest.raises(spice.SpiceError, match='vdd'):
+        spice.compose('title\n.param vdd=1.8\n.end\n', 'tt')
+
+
+def test_deck_without_a_body_fails():
+    with pytest.raises(spice.SpiceError, match='title line'):
+        spice.compose('only a title\n', 'tt')
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match='no netlist'):
+        spice.compose(DECK, 'tt', includes=[tmp_path / 'absent.spice'])
+
+
+def test_figures_are_read():
+    assert spice.parse('offset_mv = -1.25\nresolve_ns = 5.0e-01\n') == {'offset_mv': -1.25, 'resolve_ns': 0.5}
+
+
+def test_expected_figure_missing_fails():
+    with pytest.raises(spice.SpiceError, match='resolve_ns'):
+        spice.parse('offset_mv = 1\n', expect=['resolve_ns'])
+
+
+def test_no_figure_at_all_fails():
+    with pytest.raises(spice.SpiceError, match='no figure'):
+        spice.parse('Note: nothing printed\n')
+
+
+def test_unreadable_number_fails():
+    with pytest.raises(spice.SpiceError, match='unreadable'):
+        spice.parse('offset_mv = 1.2.3\n')
+
+
+def test_failed_measure_fails():
+    log = ('Error: measure  resolve_t  trig(TARG) : out of interval\n'
+           ' meas tran resolve_t trig v(strobe) val=1.65 rise=2 targ v(out) val=1.65 rise=1 failed!\n'
+           'offset_mv = 1\n')
+    with pytest.raises(spice.SpiceError, match='resolve_t'):
+        spice.parse(log)
+
+
+def test_simulator_error_fails():
+    with pytest.raises(spice.SpiceError, match='Timestep too small'):
+        spice.parse('doAnalyses: TRAN:  Timestep too small\noffset_mv = 1\n')
+
+
+def test_line_count_limit_stops_a_run(tmp_path):
+    deck = 'loop\n.control\nrepeat 100000\necho looping\nend\n.endc\n.end\n'
+    with pytest.raises(spice.SpiceError, match='stopped after 50 lines'):
+        spice.run(deck, 'tt', workdir=tmp_path, timeout_count=50)

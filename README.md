@@ -9,6 +9,8 @@ Proxel-kit is a Python library of layout primitives on IHP SG13G2 and the capaci
 
 Both commands set up a virtual environment under `build/venv` on first use. They need Python 3.11, ngspice, Magic, netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 
+The Makefile sets `PDK=ihp-sg13g2` whatever the shell holds, because machines shared with other projects often point `PDK` at another kit. Run pytest outside make with the same setting.
+
 ## Sign-off
 
 The project needs the `signoff` tool (`/usr/local/bin/signoff` on the project's machines; `signoff help` describes it). `make` runs `signoff run signoff/pixel.toml`, which checks DRC, LVS and extraction of every cell and simulates the benches in `benches/` on the extracted netlists over the specification's corners and mismatch samples. The specification is `signoff/pixel.limits.toml`, a locked copy that the project never edits.
