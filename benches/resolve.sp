@@ -18,6 +18,11 @@ Vsign sign 0 {vdiff}
 
 X1 inp inn vb strobe out vdd 0 comparator
 
+* the NOR latch starts in the state the second strobe will set, so that the first strobe has to turn it;
+* from the operating point alone OUT sits near half VDD, and its settling during the first strobe
+* couples into the latch through the wiring and can outweigh a 5 mV input
+.ic v(out)={vdiff > 0 ? vdd : 0}
+
 .control
 tran 10p 39n
 let half = v(vdd)[0] / 2

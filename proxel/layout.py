@@ -27,6 +27,7 @@ METAL3_LABEL = (30, 25)
 METAL2_LABEL = (10, 25)
 
 # routing pitches in dbu
+GRID = 5
 STUB_WIDTH = 200
 TRACK_WIDTH = 200
 TRACK_PITCH = 620
@@ -42,6 +43,11 @@ RESISTOR_GAP = 600
 MIN_TRACK = 800
 # a sensitive net's trunk keeps this far from a noisy net's trunk
 QUIET_PITCH = 2800
+
+
+def snap(value):
+    """Rounds a length in dbu down to the 5 nm drawing grid."""
+    return value // GRID * GRID
 
 
 def um(value):
@@ -145,6 +151,7 @@ class Builder:
         self.cell = layout.create_cell(name)
         self.rows = []
         self._vias = {}
+        self._sensitive, self._noisy, self._pairs = set(), set(), []
 
     def layer(self, spec):
         return self.layout.layer(*spec)
@@ -247,15 +254,17 @@ class Builder:
 
     # placement and routing
 
-    def build(self, labels=(), nwell_rows=(), sensitive=(), noisy=()):
+    def build(self, labels=(), nwell_rows=(), sensitive=(), noisy=(), pairs=()):
         """Places and routes the rows.
 
         A sensitive net (a high-impedance node) never takes the track next to a
         noisy one (a node that swings rail to rail), and its Metal4 trunk keeps
-        QUIET_PITCH from a noisy trunk.
+        QUIET_PITCH from a noisy trunk. The trunks of each pair of nets (left,
+        right) lie mirrored about the centre of the cell.
         """
         channels = len(self.rows) + 1
         self._sensitive, self._noisy = set(sensitive), set(noisy)
+        self._pairs = list(pairs)
 
         # x placement, rows centred on the widest
         placed_rows = []
@@ -318,7 +327,7 @@ class Builder:
             xs = xs + ([trunk_x[net]] if net in trunk_x else [])
             left, right = min(xs), max(xs)
             if right - left < MIN_TRACK:
-                middle = (left + right) // 2
+                middle = snap((left + right) // 2)
                 left, right = middle - MIN_TRACK // 2, middle + MIN_TRACK // 2
             self.box(METAL3, left - TRACK_WIDTH // 2, track - TRACK_WIDTH // 2, right + TRACK_WIDTH // 2,
                      track + TRACK_WIDTH // 2)
@@ -364,25 +373,62 @@ class Builder:
     def _trunks(self, spans, channels_of, width):
         """Trunk positions near each net's median pin, kept a trunk pitch apart.
 
-        Nets are placed in order of their distance from the centre, so that a
-        net and its mirror image are placed as a pair.
+        Nets are placed in order of their distance from the centre. The two nets
+        of a pair are placed together at mirrored positions, at the mean of their
+        distances from the centre or as near to it as both positions are free. A
+        net paired with itself is placed on the centre line or next to it.
         """
-        centre = width // 2
+        centre = snap(width // 2)
         wanted = {}
         for net, chans in channels_of.items():
             if len(chans) < 2:
                 continue
             xs = sorted(x for c in chans for x in spans[(c, net)])
-            wanted[net] = xs[len(xs) // 2]
+            wanted[net] = snap(xs[len(xs) // 2])
+        partner = {}
+        for left, right in self._pairs:
+            if left in wanted and right in wanted:
+                partner[left], partner[right] = (right, -1), (left, 1)
+        centred = {net for net, (other, _) in partner.items() if other == net}
         taken = []
         placed = {}
+
+        def free(net, candidate):
+            return all(abs(candidate - other) >= (QUIET_PITCH if self._clash(net, name) else TRUNK_PITCH)
+                       for name, other in taken)
+
         for net in sorted(wanted, key=lambda n: (abs(wanted[n] - centre), wanted[n])):
+            if net in placed:
+                continue
+            if net in centred:
+                x = next(centre + d for step in range(0, width, 100) for d in (step, -step) if free(net, centre + d))
+                taken.append((net, x))
+                placed[net] = x
+                continue
+            if net in partner:
+                other, side = partner[net]
+                left, right = (other, net) if side > 0 else (net, other)
+                distance = snap((abs(wanted[left] - centre) + abs(wanted[right] - centre)) // 2)
+                distance = max(distance, TRUNK_PITCH // 2)
+                for step in range(0, width, 100):
+                    found = None
+                    for d in (distance + step, distance - step):
+                        if d >= TRUNK_PITCH // 2 and free(left, centre - d) and free(right, centre + d):
+                            found = d
+                            break
+                    if found is not None:
+                        break
+                else:
+                    raise ValueError(f"no mirrored trunk positions for {left} and {right}")
+                for name, x in ((left, centre - found), (right, centre + found)):
+                    taken.append((name, x))
+                    placed[name] = x
+                continue
             x = wanted[net]
             step = 0
             while True:
                 for candidate in (x + step, x - step) if x >= centre else (x - step, x + step):
-                    if all(abs(candidate - other) >= (QUIET_PITCH if self._clash(net, name) else TRUNK_PITCH)
-                           for name, other in taken):
+                    if free(net, candidate):
                         x = candidate
                         break
                 else:
@@ -410,6 +456,23 @@ class Builder:
                     item.x -= offset
         raise error
 
+    def _track_key(self, net):
+        """Sort key that lays the pairs out as a palindrome.
+
+        The left nets come first in the order of the pairs, then the nets of no
+        pair, then the right nets in reverse order, so that a net that runs the
+        width of the cell has the mirror image of its partner's neighbours. The
+        first pair ends up at the edges of the channel.
+        """
+        for index, (left, right) in enumerate(self._pairs):
+            if left == right:
+                continue
+            if net == left:
+                return (0, index, "")
+            if net == right:
+                return (2, -index, "")
+        return (1, 0, net)
+
     @staticmethod
     def _bounds(region):
         box = region.bbox()
@@ -425,7 +488,8 @@ class Builder:
 
         A stub rising from the row below ends on its track and one falling from
         the row above ends on its own, so where two such stubs of different nets
-        share a column the rising net must take the lower track.
+        share a column the rising net must take the lower track. Nets free to go
+        anywhere are sorted by _track_key.
         """
         rising = self._pin_columns(channel - 1, placed_rows, True)
         falling = self._pin_columns(channel, placed_rows, False)
@@ -438,7 +502,7 @@ class Builder:
         order = []
         remaining = dict(below)
         while remaining:
-            ready = sorted(n for n, deps in remaining.items() if not (deps & set(remaining)))
+            ready = sorted((n for n, deps in remaining.items() if not (deps & set(remaining))), key=self._track_key)
             if not ready:
                 raise ValueError(f"channel {channel}: stubs of {sorted(remaining)} cross in a cycle")
             order += ready

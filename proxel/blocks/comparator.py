@@ -9,11 +9,25 @@ PORTS = ["INP", "INN", "VB", "STROBE", "OUT", "VDD", "GND"]
 SENSITIVE = ["OP", "ON"]
 NOISY = ["STROBE", "LS", "P1", "P2", "Q1", "Q2", "S1", "R1", "OUT", "OUTB", "x1", "x2"]
 
+# left and right nets, whose trunks are mirrored; an unequal load on the two sides is an offset
+# the rails pair with each other because both are ac ground, and STROBE pairs with itself to lie on the centre line
+PAIRS = [("GND", "VDD"), ("ON", "OP"), ("x2", "x1"), ("S1", "R1"), ("OUTB", "OUT"), ("P1", "P2"), ("Q1", "Q2"),
+         ("STROBE", "STROBE")]
 
-def load_chain(name, top, bottom, segments, w, l):
-    """Series rhigh segments from `top` down to `bottom`, alternating ends."""
-    nets = [top] + [f"{name.lower()}{k}" for k in range(1, segments)] + [bottom]
-    return [lay.rhigh(f"{name}{k}", nets[k], nets[k + 1], w, l) for k in range(segments)]
+
+def chain_nets(name, segments):
+    return [f"{name.lower()}{k}" for k in range(1, segments)]
+
+
+def load_chain(name, first, last, segments, w, l):
+    """Series rhigh segments from `first` to `last`.
+
+    Every other segment is turned end for end, so that each inner net joins
+    two neighbours in one channel and needs no trunk.
+    """
+    nets = [first] + chain_nets(name, segments) + [last]
+    return [lay.rhigh(f"{name}{k}", *((nets[k], nets[k + 1]) if k % 2 == 0 else (nets[k + 1], nets[k])), w, l)
+            for k in range(segments)]
 
 
 def devices(sizes):
@@ -29,11 +43,11 @@ def devices(sizes):
     tails = [n(f"MT{k}", "TAIL", "VB", "GND", half_w, pre["tail_l"], pre["tail_ng"]) for k in (1, 2)]
     row_pre = pair[:1] + tails[:1] + pair[1:-1] + tails[1:] + pair[-1:]
 
-    # loads, each as a chain of segments, mirrored about the centre
+    # loads, each as a chain of segments, on the side of the latch input it drives
     segments = pre["load_segments"]
     loads_p = load_chain("RP", "VDD", "OP", segments, pre["load_w"], pre["load_l"])
     loads_n = load_chain("RN", "VDD", "ON", segments, pre["load_w"], pre["load_l"])
-    row_load = loads_p + loads_n[::-1]
+    row_load = loads_n + loads_p[::-1]
 
     # latch, output inverters and NOR latch, mirrored about the latch tail
     # the inverters give both latch outputs the same load whatever OUT holds
@@ -78,7 +92,11 @@ def build(layout, sizes, name="comparator"):
     builder = lay.Builder(layout, name)
     for row in rows:
         builder.row(row, mirror=True)
-    cell = builder.build(labels=PORTS, nwell_rows=(3,), sensitive=SENSITIVE, noisy=NOISY)
+    segments = sizes["preamp"]["load_segments"]
+    chains = chain_nets("RN", segments) + chain_nets("RP", segments)
+    chain_pairs = list(zip(chain_nets("RN", segments), chain_nets("RP", segments)))
+    cell = builder.build(labels=PORTS, nwell_rows=(3,), sensitive=SENSITIVE + chains, noisy=NOISY,
+                         pairs=PAIRS + chain_pairs)
     flat = [d for row in rows for d in row]
     spice = lay.subckt(name, PORTS, flat)
     return cell, spice
