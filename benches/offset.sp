@@ -9,7 +9,7 @@ XMB vb vb 0 0 sg13_hv_nmos w=4u l=2u ng=2
 Vcm cm 0 {vcm}
 Vhalfp inp cm 0
 Vhalfn cm inn 0
-Vstrobe strobe 0 PULSE(0 {vdd} 50p 100p 100p 3n 10n)
+Vstrobe strobe 0 PULSE(0 {vdd} 50p 100p 100p 6n 20n)
 
 X1 inp inn vb strobe out vdd 0 comparator
 
@@ -26,13 +26,14 @@ set high = 0.04
 set raised = 0
 set lowered = 0
 
-* a 20 ps step shifts the trip point by about 0.2 mV; 10 ps is within 0.02 mV of 2 ps
-repeat 13
+* eleven steps leave a 0.04 mV interval; time steps of 2, 10 and 20 ps gave the same interval
+* near the trip point the weak latch tail needs more than 3 ns at ss_hot; a 3 ns window read 0.07 mV high
+repeat 11
   let trial = ($low + $high) / 2
   let half = trial / 2
   alter vhalfp dc = $&half
   alter vhalfn dc = $&half
-  tran 10p 3n
+  tran 10p 6n
   let last = length(v(out)) - 1
   if v(out)[last] > v(vdd)[last] / 2
     set high = "$&trial"

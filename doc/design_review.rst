@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. A row whose cover names a block that is not built yet has its item in ``signoff/pending``.
+Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. Rows 12 and 13 come from the comparator's own design runs. A row whose cover names a block that is not built yet has its item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Each row is a failing case found against the architecture, with its severity, th
      - A StrongARM pair large enough for the offset row draws 40 to 100 fC from its gates at the strobe. SHIELD drops 0.4 to 0.6 V, a lightly loaded VREF drops more, and a valley reads as a ridge.
      - high
      - A static preamplifier sits ahead of the StrongARM latch, so SHIELD and VREF see only the preamplifier's gates. Tracking and rv_diff are taken at the STROBE edge. The frontend bench loads VREF with eight comparators.
-     - The comparator's preamplifier is built (doc/comparator.rst). The decisions rows and the shield dip figure follow with the pixel.
+     - The comparator's preamplifier is built (doc/comparator.rst), and its weak latch tail reduces the gate charge the latch draws from the preamplifier (row 13). The decisions rows and the shield dip figure follow with the pixel.
    * - 4
      - At a common mode of 3.3 V a StrongARM pair alone integrates with 1.5 V or more of overdrive. The current-factor mismatch then adds about 3 mV to 3 mV of threshold mismatch, and 3 sigma reaches 12 to 14 mV. A threshold-only sizing model would not see it.
      - high
@@ -55,15 +55,25 @@ Each row is a failing case found against the architecture, with its severity, th
    * - 9
      - In the resolve bench the SR latch's state after the operating point is arbitrary. For one sign of the input OUT never crosses half VDD, the measurement fails, and the row can never be cleared.
      - medium
-     - A first strobe with the opposite input sets OUT to the other state, and the second strobe is timed.
+     - A first strobe with the opposite input sets OUT to the other state, and the second strobe is timed. The NOR latch starts from a defined state (the one the second strobe sets), because from the operating point alone OUT sits near half VDD and its settling during the first strobe outweighed a 5 mV input on the extracted cell at ss_hot.
      - Row resolve at vcm 1.2, 2.25 and 3.3 V, both signs, three corners, in every sign-off run. tests/test_bench_resolve.py checks that each sign measures its own edge.
    * - 10
      - A sign-off of 20 minutes on 8 cores would take up to 80 minutes on 2. The specification implies 123 frontend, 360 offset, 18 resolve, 3 noise and 3 compare runs plus the fault runs.
      - medium
      - The budget is stated per run (frontend 5 s, offset 2 s) and for CI as a whole (30 minutes on 8 cores, 60 on 2).
-     - The CI duration is printed by each stage of .ci/run and recorded in the closing note of each landing.
+     - The CI duration is printed by each stage of .ci/run and recorded in the closing note of each landing. An offset run on the extracted comparator takes about 4 s (eleven bisection steps of 6 ns), twice the 2 s per run stated in the architecture, and the sign-off's benches took 3.3 minutes on 8 cores; the 60 minutes on 2 cores are held, the per-run figure is not.
    * - 11
      - Two pixels abutted on a continuous Via1 to Via4 fence, with Metal1 to Metal4 kept under the plate, leave no path for the nine nets that cross the boundary (VDD, VB, VREF, PRE_N, RST, SHARE, SHARE_N, STROBE, OUT). Only the top metals pass over the fence, and TopMetal1 is nearly taken by the shield. The single pixel passes every check because its ports are labels inside the fence, so the fault shows only in the tile.
      - high
      - The fence must leave openings between via posts at defined port positions, matching on opposite edges, and the structure check must accept openings only there. LVS of a 2x2 abutment covers the connection.
      - Not built yet. The rule stands in the pending rows planned:cell:via_fence and planned:check:structure.
+   * - 12
+     - With a strong latch tail switch (4/0.45) the latch input devices integrate with about 1.9 V of overdrive, because OP and ON sit near 2.7 V. A femtofarad of unequal wiring load on the latch nodes then refers to the comparator's input as several millivolts even after the preamplifier's gain. The extracted cell had a mean offset of 8.5 mV at ss_hot and 3.3 V while the schematic's was zero, and offset_3sigma failed.
+     - high
+     - The latch tail switch is 1/1, which limits the latch current and keeps the overdrive small. The router mirrors the trunks of paired nets about the cell's centre, lays the tracks of a channel out as a palindrome of the pairs, and keeps the preamplifier's outputs and load chains away from nets that swing rail to rail. The mean is now 1.2 mV to 2.1 mV.
+     - Row offset_3sigma on the extracted comparator in every sign-off run. tests/test_layout.py covers the mirrored trunks and the track order.
+   * - 13
+     - At the strobe the latch input devices draw their gate charge from OP and ON through the 165 kOhm loads. With the strong tail switch OP and ON fell by about 1.2 V, which at a common mode of 3.3 V puts the preamplifier pair's drains below its tail and cuts its gain at the decision to about 2.5.
+     - medium
+     - The weak latch tail of row 12 keeps the latch's tail node high while it integrates, so most of the gate charge is drawn after the decision. OP and ON still fall by about 0.9 V by the end of the strobe (extracted cell, ss_hot, 1.2 V). The offset row holds at 3.3 V with the same standard deviation as at 1.2 V.
+     - Row offset_3sigma at vcm 3.3 V at three corners, in every sign-off run.
