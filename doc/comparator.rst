@@ -107,7 +107,7 @@ I/gm follows from the gain. The pair carries 2.5 uA a side and runs in weak inve
 Preamplifier gain
 -----------------
 
-The gain is 7.5 to 13.8 over the three corners and common modes, above the 3.5 to 6 of the architecture's lumped check, because the 32/1 pair at 2.5 uA a side runs in weak inversion (gm/I of about 25 /V). At a common mode of 3.3 V the outputs sit at 2.73 V at ss_hot and the tail at 2.21 V, so the pair keeps 0.52 V across it. The gain at 3.3 V equals the gain at 2.25 V at every corner, which shows the pair in saturation there. The table below is the DC gain of the schematic with the latch in reset.
+The gain is 7.5 to 13.8 over the three corners and common modes, above the 3.5 to 6 of the architecture's lumped check, because the 32/1 pair at 2.5 uA a side runs in weak inversion (gm/I of about 25 /V). At a common mode of 3.3 V the outputs sit at 2.73 V at ss_hot and the tail at 2.21 V, so the pair keeps 0.52 V across it. The gain at 3.3 V is within 1 % of the gain at 2.25 V at every corner, which shows the pair in saturation there. The table below is the DC gain of the schematic with the latch in reset.
 
 .. include:: comparator_gain.rst
 
