@@ -385,58 +385,41 @@ class Builder:
                 continue
             xs = sorted(x for c in chans for x in spans[(c, net)])
             wanted[net] = snap(xs[len(xs) // 2])
-        partner = {}
+        pair_of = {}
         for left, right in self._pairs:
             if left in wanted and right in wanted:
-                partner[left], partner[right] = (right, -1), (left, 1)
-        centred = {net for net, (other, _) in partner.items() if other == net}
+                pair_of[left] = pair_of[right] = (left, right)
         taken = []
+
+        def free(net, x):
+            return all(abs(x - other_x) >= (QUIET_PITCH if self._clash(net, other) else TRUNK_PITCH)
+                       for other, other_x in taken)
+
+        def choices(net, step):
+            """Placements to try at a distance `step` from the wanted one, best first."""
+            left, right = pair_of.get(net, (net, None))
+            if right is None:
+                outward = 1 if wanted[net] >= centre else -1
+                return [{net: wanted[net] + outward * step}, {net: wanted[net] - outward * step}]
+            if left == right:
+                return [{net: centre + step}, {net: centre - step}]
+            distance = max(snap((abs(wanted[left] - centre) + abs(wanted[right] - centre)) // 2), TRUNK_PITCH // 2)
+            return [{left: centre - d, right: centre + d} for d in (distance + step, distance - step)
+                    if d >= TRUNK_PITCH // 2]
+
         placed = {}
-
-        def free(net, candidate):
-            return all(abs(candidate - other) >= (QUIET_PITCH if self._clash(net, name) else TRUNK_PITCH)
-                       for name, other in taken)
-
         for net in sorted(wanted, key=lambda n: (abs(wanted[n] - centre), wanted[n])):
             if net in placed:
                 continue
-            if net in centred:
-                x = next(centre + d for step in range(0, width, 100) for d in (step, -step) if free(net, centre + d))
-                taken.append((net, x))
-                placed[net] = x
-                continue
-            if net in partner:
-                other, side = partner[net]
-                left, right = (other, net) if side > 0 else (net, other)
-                distance = snap((abs(wanted[left] - centre) + abs(wanted[right] - centre)) // 2)
-                distance = max(distance, TRUNK_PITCH // 2)
-                for step in range(0, width, 100):
-                    found = None
-                    for d in (distance + step, distance - step):
-                        if d >= TRUNK_PITCH // 2 and free(left, centre - d) and free(right, centre + d):
-                            found = d
-                            break
-                    if found is not None:
-                        break
-                else:
-                    raise ValueError(f"no mirrored trunk positions for {left} and {right}")
-                for name, x in ((left, centre - found), (right, centre + found)):
-                    taken.append((name, x))
-                    placed[name] = x
-                continue
-            x = wanted[net]
-            step = 0
-            while True:
-                for candidate in (x + step, x - step) if x >= centre else (x - step, x + step):
-                    if free(net, candidate):
-                        x = candidate
-                        break
-                else:
-                    step += 100
-                    continue
-                break
-            taken.append((net, x))
-            placed[net] = x
+            for step in range(0, width, 100):
+                found = next((c for c in choices(net, step) if all(free(n, x) for n, x in c.items())), None)
+                if found:
+                    break
+            else:
+                raise ValueError(f"no free trunk position for {net}")
+            for name, x in found.items():
+                taken.append((name, x))
+                placed[name] = x
         return placed
 
     def _order_or_shift(self, channel, placed_rows):

@@ -8,7 +8,8 @@ import subprocess
 import tempfile
 import tomllib
 
-KIT = 'ihp-sg13g2'
+from proxel import pdk
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPEC = ROOT / 'signoff' / 'pixel.limits.toml'
 
@@ -97,12 +98,10 @@ def compose(deck, corner='tt', params=None, includes=()):
 
 
 def _spiceinit(folder):
-    root = os.environ.get('PDK_ROOT')
-    if not root:
-        raise SpiceError('PDK_ROOT is not set')
-    source = pathlib.Path(root) / KIT / 'libs.tech' / 'ngspice' / '.spiceinit'
-    if not source.is_file():
-        raise SpiceError(f'the kit has no {source}')
+    try:
+        source = pdk.spiceinit()
+    except pdk.PdkError as error:
+        raise SpiceError(str(error)) from error
     extra = ['set num_threads=1', 'set numdgt=10', 'set norefvalue']
     (folder / '.spiceinit').write_text(source.read_text().rstrip('\n') + '\n' + '\n'.join(extra) + '\n')
 
@@ -160,7 +159,7 @@ def run(deck_path_or_text, corner='tt', params=None, includes=(), workdir=None, 
     _spiceinit(folder)
     (folder / 'deck.sp').write_text(text)
 
-    environment = os.environ | {'PDK': KIT, 'OMP_NUM_THREADS': '1'}
+    environment = os.environ | {'PDK': pdk.kit_root().name, 'OMP_NUM_THREADS': '1'}
     # without line buffering a message on stderr can land inside a printed number
     command = [ngspice, '-b', 'deck.sp']
     if stdbuf := shutil.which('stdbuf'):

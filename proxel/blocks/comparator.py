@@ -5,7 +5,7 @@ from proxel.primitives import matched_pair
 
 PORTS = ["INP", "INN", "VB", "STROBE", "OUT", "VDD", "GND"]
 
-# the preamplifier's outputs sit on 160 kOhm loads; a femtofarad from a rail-to-rail node shifts them by millivolts
+# the preamplifier's outputs sit on about 165 kOhm; a femtofarad from a rail-to-rail node shifts them by millivolts
 SENSITIVE = ["OP", "ON"]
 NOISY = ["STROBE", "LS", "P1", "P2", "Q1", "Q2", "S1", "R1", "OUT", "OUTB", "x1", "x2"]
 
