@@ -5,7 +5,7 @@ from proxel.primitives import matched_pair
 
 PORTS = ["INP", "INN", "VB", "STROBE", "OUT", "VDD", "GND"]
 
-# the preamplifier's outputs sit on about 165 kOhm; a femtofarad from a rail-to-rail node shifts them by millivolts
+# the preamplifier's outputs sit on about 200 kOhm; a femtofarad from a rail-to-rail node shifts them by millivolts
 SENSITIVE = ["OP", "ON"]
 NOISY = ["STROBE", "LS", "P1", "P2", "Q1", "Q2", "S1", "R1", "OUT", "OUTB", "x1", "x2"]
 
@@ -14,20 +14,19 @@ NOISY = ["STROBE", "LS", "P1", "P2", "Q1", "Q2", "S1", "R1", "OUT", "OUTB", "x1"
 PAIRS = [("GND", "VDD"), ("ON", "OP"), ("x2", "x1"), ("S1", "R1"), ("OUTB", "OUT"), ("P1", "P2"), ("Q1", "Q2"),
          ("STROBE", "STROBE")]
 
+# supply groups, by the nets on a device's channel terminals (never its gate)
+PREAMP_NETS = {"OP", "ON", "TAIL"}
+LATCH_NETS = {"P1", "P2", "Q1", "Q2", "LS"}
 
-def chain_nets(name, segments):
-    return [f"{name.lower()}{k}" for k in range(1, segments)]
 
-
-def load_chain(name, first, last, segments, w, l):
-    """Series rhigh segments from `first` to `last`.
-
-    Every other segment is turned end for end, so that each inner net joins
-    two neighbours in one channel and needs no trunk.
-    """
-    nets = [first] + chain_nets(name, segments) + [last]
-    return [lay.rhigh(f"{name}{k}", *((nets[k], nets[k + 1]) if k % 2 == 0 else (nets[k + 1], nets[k])), w, l)
-            for k in range(segments)]
+def supply_group(kind, channel_nets):
+    """The part of the comparator that a device drawing from VDD belongs to."""
+    nets = {net.upper() for net in channel_nets} - {"VDD", "GND"}
+    if kind == "rhigh" or nets & PREAMP_NETS:
+        return "preamp"
+    if nets & LATCH_NETS:
+        return "latch"
+    return "output"
 
 
 def devices(sizes):
@@ -43,11 +42,13 @@ def devices(sizes):
     tails = [n(f"MT{k}", "TAIL", "VB", "GND", half_w, pre["tail_l"], pre["tail_ng"]) for k in (1, 2)]
     row_pre = pair[:1] + tails[:1] + pair[1:-1] + tails[1:] + pair[-1:]
 
-    # loads, each as a chain of segments, on the side of the latch input it drives
-    segments = pre["load_segments"]
-    loads_p = load_chain("RP", "VDD", "OP", segments, pre["load_w"], pre["load_l"])
-    loads_n = load_chain("RN", "VDD", "ON", segments, pre["load_w"], pre["load_l"])
-    row_load = loads_n + loads_p[::-1]
+    # loads, PMOS held in the linear region by a grounded gate
+    row_load = [
+        lay.tap("TL1", "ntap", "VDD"),
+        p("RN", "ON", "GND", "VDD", pre["load_w"], pre["load_l"]),
+        p("RP", "OP", "GND", "VDD", pre["load_w"], pre["load_l"]),
+        lay.tap("TL2", "ntap", "VDD"),
+    ]
 
     # latch, output inverters and NOR latch, mirrored about the latch tail
     # the inverters give both latch outputs the same load whatever OUT holds
@@ -92,11 +93,7 @@ def build(layout, sizes, name="comparator"):
     builder = lay.Builder(layout, name)
     for row in rows:
         builder.row(row, mirror=True)
-    segments = sizes["preamp"]["load_segments"]
-    chains = chain_nets("RN", segments) + chain_nets("RP", segments)
-    chain_pairs = list(zip(chain_nets("RN", segments), chain_nets("RP", segments)))
-    cell = builder.build(labels=PORTS, nwell_rows=(3,), sensitive=SENSITIVE + chains, noisy=NOISY,
-                         pairs=PAIRS + chain_pairs)
+    cell = builder.build(labels=PORTS, nwell_rows=(1, 3), sensitive=SENSITIVE, noisy=NOISY, pairs=PAIRS)
     flat = [d for row in rows for d in row]
     spice = lay.subckt(name, PORTS, flat)
     return cell, spice
