@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The pixel's comparator is a static preamplifier followed by a StrongARM latch and a NOR latch. The preamplifier is an NMOS pair with a tail current source from VB and resistive loads to VDD. It keeps the latch's switched gate charge off the inputs and divides the latch's own offset by its gain. The latch samples the preamplifier outputs OP and ON at the rising edge of STROBE. Two inverters on the latch outputs drive the NOR latch, which holds OUT while STROBE is low. All devices are hv devices of the kit (sg13_hv_nmos, sg13_hv_pmos) and the loads are rhigh resistors, so the cell runs from the 3.3 V supply and accepts an input common mode slightly above VDD.
+The pixel's comparator is a static preamplifier followed by a StrongARM latch and a NOR latch. The preamplifier is an NMOS pair with a tail current source from VB and PMOS loads whose gates are grounded, so that they work as resistors in the linear region. It keeps the latch's switched gate charge off the inputs and divides the latch's own offset by its gain. The latch samples the preamplifier outputs OP and ON at the rising edge of STROBE. Two inverters on the latch outputs drive the NOR latch, which holds OUT while STROBE is low. All devices are hv devices of the kit (sg13_hv_nmos, sg13_hv_pmos), so the cell runs from the 3.3 V supply and accepts an input common mode slightly above VDD.
 
 The schematic is written to ``cells/comparator.spice`` and the layout to ``build/gds/comparator.gds`` by ``make``, both from ``design/sizes.toml`` through ``proxel/blocks/comparator.py``.
 
@@ -48,34 +48,50 @@ Devices
      - Size (W/L in um)
      - Note
    * - Preamplifier pair
-     - 32/1 each side, as two 16/1 devices of two fingers
+     - 16/2 each side, as two 8/2 devices
      - Common centroid ABBA with dummies, drawn by ``matched_pair``
    * - Preamplifier tail
      - 4/2, in two halves of 2/2
      - The halves flank the middle of the pair
    * - Loads
-     - 8 rhigh segments of 1/14 each side, about 165 kOhm
-     - Mirrored about the centre of the cell
+     - PMOS 0.5/6.5, gate on GND
+     - About 200 kOhm at tt in the linear region
    * - Latch input pair
-     - 12/1, two fingers
+     - 4/1
      - Gates on OP and ON
    * - Latch tail switch
      - 1/1
      - Deliberately weak (see below)
    * - Latch cross-coupled NMOS and PMOS
-     - 3/0.8
+     - 1/0.5
      -
    * - Latch reset PMOS
-     - 1/0.4
+     - 0.5/0.4
      - Four devices, on P1, P2, Q1 and Q2
-   * - Inverters and NOR latch
-     - NMOS 1/0.45, PMOS 2/0.4
+   * - Inverters
+     - NMOS 0.5/0.45, PMOS 1/0.4
      -
+   * - NOR latch
+     - NMOS 0.5/0.45, PMOS 0.5/0.4
+     -
+
+Preamplifier loads
+------------------
+
+The specification's extreme corners pair hot with rhigh bcs (ss_hot) and cold with rhigh wcs (ff_cold). A resistor-loaded preamplifier then has its lowest gain exactly where its pair's transconductance per current is lowest. With the first comparator's rhigh loads the gain at ss_hot fell from 7.5 to 5.5 (an AC run of its schematic during the design), and the offset row read 9.86 mV at ss_hot and 1.2 V (``signoff run`` on 2026-12-22 after the lock was copied, 40 samples), 0.14 mV inside the limit.
+
+A PMOS device with its gate on GND and its source on VDD conducts in the linear region, and its resistance rises with its threshold and falls with its mobility. Slow and hot raises it, fast and cold lowers it, so it moves against the pair's gm/I and the gain varies by 1.6 over the corners where the rhigh loads varied by 2.7. The loads also take 3.25 um2 each where the 16 rhigh segments took about 670 um2 with their spacing. Their drop at ss_hot is the largest, 0.52 V, and the pair keeps 0.45 V between its drains and its tail at a common mode of 3.3 V.
+
+The gain is 5.6 to 9.2 over the corners and common modes. The table below is the DC gain of the schematic with the latch in reset.
+
+.. include:: comparator_gain.rst
+
+The preamplifier's time constant follows from an AC run during the design, on a schematic with the same preamplifier and latch input pair: 2.8 ns at ff_cold, 3.8 ns at tt and 5.7 ns at ss_hot at a common mode of 1.2 V. The first comparator had 3.6 ns to 7.2 ns.
 
 Offset budget
 -------------
 
-The specification limits the mean offset plus and minus three standard deviations to 10 mV at common modes of 1.2 V, 2.25 V and 3.3 V. The budget for the standard deviation is 2.8 mV at every common mode, which leaves about 1.6 mV for the systematic offset of the layout. The kit's mismatch laws are 7 mV um of threshold voltage for the hv NMOS (4.5 mV um for the hv PMOS), 0.5 % um of current factor for the hv NMOS (0.4 % um for the hv PMOS) and 5 % um for rhigh.
+The specification limits the mean offset plus and minus three standard deviations to 10 mV at common modes of 1.2 V, 2.25 V and 3.3 V. The kit's mismatch laws as given in the architecture are 7 mV um of threshold voltage for the hv NMOS (4.5 mV um for the hv PMOS) and 0.5 % um of current factor for the hv NMOS (0.4 % um for the hv PMOS).
 
 .. list-table::
    :header-rows: 1
@@ -85,40 +101,115 @@ The specification limits the mean offset plus and minus three standard deviation
      - Hand calculation
      - Standard deviation at the input
    * - Pair threshold
-     - 7 mV um / sqrt(32 um2) = 1.24 mV a device, times sqrt 2
+     - 7 mV um / sqrt(32 um2) = 1.24 mV a side, times sqrt 2
      - 1.75 mV
    * - Pair current factor
-     - 0.125 % times I/gm of about 40 mV
-     - 0.05 mV
+     - 0.088 % a side, times sqrt 2, times I/gm of about 45 mV
+     - 0.06 mV
    * - Loads
-     - 5 % um / sqrt(14 um2) / sqrt 8 = 0.47 % a load, times sqrt 2, times 40 mV
-     - 0.27 mV
-   * - Latch
-     - input pair 2.9 mV, cross-coupled pairs 6.4 mV (NMOS) and 4.1 mV (PMOS) at full weight, divided by a gain of 7.5
-     - at most 1.1 mV
+     - 0.22 % of current factor and 2.5 mV / 2.3 V of threshold over overdrive a load, times sqrt 2, times 45 mV
+     - 0.16 mV
+   * - Latch input pair
+     - 7 mV um / sqrt(4 um2) times sqrt 2 = 4.9 mV, divided by the lowest gain, 5.6 at ff_cold
+     - 0.88 mV
    * - Total
-     - root sum of squares
-     - at most 2.1 mV
+     - root sum of squares, without the cross-coupled pairs
+     - 1.97 mV
 
-A Monte Carlo run of the schematic (``signoff sim signoff/pixel.toml offset --schematic --corner ss_hot --at vcm=1.2,3.3``, 40 samples, 2026-12-22) gave a standard deviation of 1.76 mV at both common modes and a mean within 0.04 mV of zero, so the latch's share is well under the bound above. The extracted cell has 2.1 mV to 2.2 mV (see the results), because its wiring loads the latch nodes and OP and ON.
+Monte Carlo runs give more than this. During the design, the offset of one schematic fell from 2.46 mV to 2.17 mV (40 samples, tt) when its 0.3/7 loads were replaced by 1/23 loads of the same ratio, so the loads' share is larger than the laws above give. A run of the final schematic (``signoff sim signoff/pixel.toml offset --schematic --samples 40 --at vcm=1.2``) gave 2.59 mV at ss_hot and 3.11 mV at ff_cold, with means within 0.04 mV of zero. The extracted cell gives 2.0 mV to 2.5 mV (see the results). Its wiring slows the latch, which then integrates the preamplifier's output for longer before it regenerates, so the latch's share falls.
 
-I/gm follows from the gain. The pair carries 2.5 uA a side and runs in weak inversion, and a gain of 10.2 at tt on 165 kOhm gives gm = 62 uS and I/gm = 40 mV. The tail is common to both sides and adds no offset. The pair's area sets the offset, which is why it is more than twice the 15 um2 that the threshold term alone needs at 2.8 mV.
-
-Preamplifier gain
------------------
-
-The gain is 7.5 to 13.8 over the three corners and common modes, above the 3.5 to 6 of the architecture's lumped check, because the 32/1 pair at 2.5 uA a side runs in weak inversion (gm/I of about 25 /V). At a common mode of 3.3 V the outputs sit at 2.73 V at ss_hot and the tail at 2.21 V, so the pair keeps 0.52 V across it. The gain at 3.3 V is within 1 % of the gain at 2.25 V at every corner, which shows the pair in saturation there. The table below is the DC gain of the schematic with the latch in reset.
-
-.. include:: comparator_gain.rst
+The aim was a worst mean plus 3 sigma of 7 mV or less with a mean under 1 mV. The mean is within 0.7 mV of zero at every point, and the worst figure is 8.05 mV at ff_cold and 1.2 V.
 
 Latch tail
 ----------
 
-The latch's input devices see OP and ON, which sit near 2.7 V. With a strong tail switch (4/0.45, two fingers) the tail node LS falls to ground at the strobe and the input devices integrate with about 1.9 V of overdrive. The latch then refers an unequal load on its internal nodes to its input as the fraction of unequal capacitance times half the overdrive, and a femtofarad on a 13 fF node became several millivolts at the comparator's input even after the preamplifier's gain. On one extracted layout the mean offset at ss_hot and 3.3 V was 8.5 mV (``signoff sim`` offset, 40 samples, during the design). The same switch also drew about 58 fC of gate charge from OP and ON at the strobe, which pulled them down by about 1.2 V and took the preamplifier pair out of saturation at a common mode of 3.3 V. A fit of the sample offsets of several latch sizes put the preamplifier's effective gain at the decision near 2.5 there.
+The latch's input devices see OP and ON, which sit near 2.6 V to 3.2 V. With a strong tail switch the tail node LS falls to ground at the strobe and the input devices integrate with a large overdrive. The latch then refers an unequal load on its internal nodes to its input as the fraction of unequal capacitance times half the overdrive, so wiring that is not mirrored becomes a systematic offset. The first comparator with a 4/0.45 tail had a mean offset of 8.5 mV on one extracted layout, and the present cell with a 2/0.5 tail had means of 4.9 mV at ss_hot and 7.5 mV at ff_cold (``signoff sim`` offset, 16 samples, during the design). The tail switch is 1/1.
 
-The tail switch is now 1/1. It limits the latch current, so LS stays high while the latch integrates and the input devices work at a small overdrive. The systematic offset falls, and most of the gate charge is drawn from OP and ON after the decision, though they still fall by about 0.9 V by the end of the strobe (extracted cell, ss_hot, 1.2 V). Nominal runs of the offset bench without mismatch, on one extracted layout at ss_hot, gave 9.3 mV at 3.3 V and 6.9 mV at 1.2 V with the strong switch and 2.7 mV and 2.9 mV with the 1/1 switch. The worst decision time of the resolve row rose from 1.4 ns to 2.4 ns (the sign-off runs before and after the change), still far inside the 12.5 ns limit.
+Supply current
+--------------
 
-A latch tail made of the switch and a current source biased from VB was also tried, with sources of 8/2 to 128/2 and 8/0.5 to 32/0.5. None of them let the latch decide within 3 ns at the four points tried. VB is a 5 uA diode node, and with the 128/2 source it fell from 0.84 V to 0.66 V at the strobe (ss_hot). The idea was dropped.
+``benches/supply.sp`` runs the comparator for eight conversions at 40 MHz with STROBE as in the pixel: it rises at 12.0 ns and falls 0.5 ns into the next period, when PRE starts. The input changes sign 1 ns into every period, and the bench prints the average current of the comparator's VDD over the last four periods, two decisions of each sign. The bias branch has its own supply. OUT is checked 5 ns after each strobe, and a wrong decision gives no figure.
+
+The input is 20 mV. With 5 mV the extracted latch does not regenerate within the 1 ns that STROBE is high at ss_hot, the NOR latch is not set, and the figure would belong to an unfinished decision. The resolve row allows 12.5 ns for 5 mV, and the resolve bench holds STROBE high for 12.4 ns. The pixel's own inputs differ from VREF by 175 mV or more.
+
+``python -m proxel.characterise supply [NETLIST]`` runs the same bench with each device that draws from VDD placed behind a 0 V source of its group: the preamplifier (the loads), the latch (reset and cross-coupled PMOS) and the output stage (inverters and NOR latch). The figures below are from that command on 2026-12-22, at a common mode of 2.25 V, on the schematic and on the netlist that ``signoff run`` extracted from the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14
+
+   * - Corner
+     - Netlist
+     - Total (uA)
+     - Preamplifier (uA)
+     - Latch (uA)
+     - Output stage (uA)
+   * - tt
+     - schematic
+     - 16.37
+     - 5.11
+     - 8.60
+     - 2.65
+   * - tt
+     - extracted
+     - 24.77
+     - 5.11
+     - 12.03
+     - 7.63
+   * - ss_hot
+     - extracted
+     - 21.72
+     - 5.09
+     - 9.49
+     - 7.14
+   * - ff_cold
+     - extracted
+     - 27.31
+     - 5.14
+     - 13.87
+     - 8.30
+
+The first comparator drew 28.7 uA to 36.2 uA on its schematic in the same bench at tt and ff_cold, and at ss_hot it gave wrong decisions even at 20 mV.
+
+Hand estimate at tt on the extracted cell, as C V f at 40 MHz and 3.3 V:
+
+- Preamplifier: the 5 uA tail.
+- Latch, 214 fC a decision: P1 and P2 discharge fully (10 fF of wiring and 7 fF of junctions and overlaps together, 56 fC), the input devices' channels (4.7 fF/um2 of gate oxide over 4 um2 each, with about 1.6 V of overdrive, 60 fC), LS (6 fF over 2 V, 12 fC), the falling Q node (11 fF of wiring and 9 fF of devices, 66 fC) and the dip of the other Q node (about 1 V, 20 fC). This is 8.6 uA.
+- Output stage, 87 fC a decision: one inverter output (9.5 fF, 31 fC), one of OUT and OUTB (14 fF, 46 fC) and one NOR node (10 fC). This is 3.5 uA.
+
+The estimate is 17.1 uA against 24.8 uA measured. The rest is the current that flows through both devices of each inverter and of the NOR latch while the Q nodes fall, and through the cross-coupled pair before it regenerates. ``tests/test_supply.py`` checks the split a second way: the switched part, taken as twice the difference between runs at 40 MHz and 20 MHz, agrees with the latch and output groups within 20 %, and the groups add up to the total within 1 %.
+
+The comparator's own row, comparator_current, bounds the figure at 10 uA at every corner, and it is not met: the worst figure is 27.5 uA at ff_cold and 3.3 V. The row is a stretch row, because the locked list of open items has no row under which it could stand. The extraction adds half again to the schematic's figure, most of it on OUT and OUTB, which run the width of the cell in the mirrored rows (11 fF each), and on the Q nodes (11 fF each). The compact layout of the next issue will shorten these nets.
+
+What was tried to bring the current down, each with the reason it was left:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - Current
+     - Why it was not kept
+   * - Latch at near minimum size (input 2/0.5, cross-coupled pairs 0.5/0.45 and 0.5/0.4, tail 0.5/1), a NAND latch on Q1 and Q2 without inverters, preamplifier tail 3 uA
+     - 7.5 uA to 9.2 uA on the schematic
+     - Offset mean plus 3 sigma of 11.1 mV at tt and 13.9 mV at ff_cold on the schematic (16 samples)
+   * - The same latch with a 4/1 input pair and a 5 uA preamplifier, laid out
+     - 13.1 uA at tt on the extracted cell from OUT high
+     - Offset 12.7 mV at ff_cold in ``signoff run`` (40 samples). OUT couples 2.5 fF into Q1 and OUTB 1.2 fF into Q2, so the NAND latch loads the two latch nodes unequally, and for 5 mV the latch did not regenerate within the strobe.
+   * - Latch tail 2/0.5 on the laid-out cell with inverters and NOR latch
+     - no figure
+     - Mean offset 4.9 mV at ss_hot and 7.5 mV at ff_cold, and every decision of 5 mV the same way
+   * - Preamplifier tail 2 uA with 0.5/16 loads
+     - 10.7 uA on the schematic with a NAND latch
+     - Time constant 9 ns to 17 ns. The preamplifier did not follow a change of sign within a period, and the first decision after power-up was wrong.
+   * - Input pair on the Q nodes, no cross-coupled NMOS
+     - 21 uA to 38 uA on the schematic
+     - After the decision the high side conducts through its PMOS and its input device until the strobe falls. A weaker tail cut this, but then the latch did not decide within the strobe.
+   * - No reset switches on P1 and P2
+     - 0.3 uA less of 10.2 uA on the schematic
+     - P1 and P2 still charge to about 2.4 V through the cross-coupled NMOS, and the saving did not justify a latch whose internal nodes start below VDD
+
+Most of the latch's share is set by the input pair's channel charge and by the P nodes, both of which grow with the input pair that the offset row needs. The preamplifier's 5 uA sets its time constant for a given gain and load capacitance, and 2 uA was too slow.
 
 Layout
 ------
@@ -129,12 +220,9 @@ The router keeps the two halves alike, because an unequal load on the latch node
 
 - The trunks of each pair of nets (ON and OP, P1 and P2, Q1 and Q2, S1 and R1, OUTB and OUT, x2 and x1, GND and VDD) are placed at mirrored positions. STROBE runs on the centre line.
 - Within a channel the pairs form a palindrome: the left nets in order, then nets of no pair, then the right nets in reverse order. A net that runs the width of the cell then has the mirror image of its partner's neighbours.
-- The preamplifier outputs and the inner nets of the load chains are high-impedance nodes. They never take the track next to a net that swings rail to rail, and the OP and ON trunks keep 2.8 um from such a net's trunk.
-- Every other load segment is turned end for end, so that each inner net of a chain joins two neighbours within one channel and needs no trunk.
+- The preamplifier outputs are high-impedance nodes. They never take the track next to a net that swings rail to rail, and the OP and ON trunks keep 2.8 um from such a net's trunk.
 
-The remaining systematic offset is 1.2 mV to 2.1 mV (the mean over 40 samples in the results below), where the schematic's mean is within 0.04 mV of zero. The largest unequal load left is on P1 and P2 (5.3 fF against 4.3 fF in the extraction), where GND runs next to P1 in the channel under the latch.
-
-The cell measures 2911 um2. That is more than a 50 um pixel can spare, and the routing channels take much of it, so the pixel will need a denser comparator layout.
+The cell measures 1745 um2, where the first comparator measured 2911 um2. Most of the saving is the rhigh row.
 
 Results
 -------
@@ -152,53 +240,55 @@ The figures below come from ``signoff run signoff/pixel.toml`` on 2026-12-22, ru
      - Mean - 3 sigma, mean + 3 sigma (mV)
    * - tt
      - 1.2
-     - 1.64
-     - 2.14
-     - -4.79, 8.07
-   * - tt
-     - 2.25
-     - 1.50
-     - 2.15
-     - -4.95, 7.96
-   * - tt
-     - 3.3
-     - 1.49
-     - 2.16
-     - -5.00, 7.97
-   * - ss_hot
-     - 1.2
-     - 2.12
-     - 2.20
-     - -4.48, 8.72
-   * - ss_hot
-     - 2.25
-     - 1.95
-     - 2.20
-     - -4.65, 8.56
-   * - ss_hot
-     - 3.3
-     - 1.94
+     - -0.10
      - 2.21
-     - -4.70, 8.57
+     - -6.74, 6.53
+   * - tt
+     - 2.25
+     - -0.15
+     - 2.15
+     - -6.60, 6.30
+   * - tt
+     - 3.3
+     - -0.19
+     - 2.13
+     - -6.58, 6.21
+   * - ss_hot
+     - 1.2
+     - 0.15
+     - 2.00
+     - -5.87, 6.16
+   * - ss_hot
+     - 2.25
+     - 0.11
+     - 1.97
+     - -5.78, 6.01
+   * - ss_hot
+     - 3.3
+     - 0.02
+     - 1.98
+     - -5.94, 5.97
    * - ff_cold
      - 1.2
-     - 1.32
-     - 2.12
-     - -5.03, 7.66
+     - -0.57
+     - 2.50
+     - -8.05, 6.92
    * - ff_cold
      - 2.25
-     - 1.20
-     - 2.12
-     - -5.17, 7.57
+     - -0.63
+     - 2.40
+     - -7.84, 6.59
    * - ff_cold
      - 3.3
-     - 1.20
-     - 2.13
-     - -5.20, 7.60
+     - -0.69
+     - 2.37
+     - -7.79, 6.41
 
-The worst figure is 8.72 mV at ss_hot and 1.2 V, against the limit of 10 mV.
+The worst figure is 8.05 mV at ff_cold and 1.2 V, against the limit of 10 mV.
 
-Resolve time, STROBE edge to OUT at half VDD, for 5 mV after a decision of the other sign, is 0.86 ns to 2.42 ns over the three corners, three common modes and both signs (the worst at ss_hot, 1.2 V, +5 mV); the limit is 12.5 ns.
+Resolve time, STROBE edge to OUT at half VDD, for 5 mV after a decision of the other sign, is 0.67 ns to 1.93 ns over the three corners, three common modes and both signs (the worst at ss_hot, 1.2 V, +5 mV); the limit is 12.5 ns.
+
+The supply current at 40 MHz with 20 mV is 21.6 uA to 27.5 uA over the three corners and common modes (the worst at ff_cold, 3.3 V), against the project's bound of 10 uA.
 
 DRC and LVS of the comparator and of the stand-alone matched_pair are clean in the same run.
 
@@ -207,6 +297,8 @@ Benches
 
 ``benches/offset.sp`` finds the offset of one mismatch sample by bisection of the differential input between -40 mV and +40 mV. Each of its eleven steps is a 6 ns transient from the operating point with one strobe and OUT starting low, and the step moves the bound on the side that OUT takes. It prints ``offset_mv``, the input at which OUT turns high, so a positive offset means that INP must exceed INN by that much. ``tests/test_bench_offset.py`` runs it on a test deck with a known source of +3 mV and of -3 mV in series with INP and checks that the result moves by that amount within 0.5 mV.
 
-``benches/resolve.sp`` strobes at 40 MHz with -vdiff at the first strobe and +vdiff at the second, and times the second from the STROBE edge to OUT at half VDD. The NOR latch starts in the state that the second strobe will set, so the first strobe has to turn it. From the operating point alone OUT sits near half VDD, and on the extracted cell at ss_hot its settling during the first strobe coupled into the latch and outweighed an input of 5 mV. ``tests/test_bench_resolve.py`` measures one run again from its waveform.
+``benches/resolve.sp`` strobes at 40 MHz with -vdiff at the first strobe and +vdiff at the second, and times the second from the STROBE edge to OUT at half VDD. The NOR latch starts in the state that the second strobe will set, so the first strobe has to turn it. ``tests/test_bench_resolve.py`` measures one run again from its waveform.
+
+``benches/supply.sp`` is described under Supply current, and ``tests/test_supply.py`` covers it and the split.
 
 ``benches/preamp_gain.sp`` gives the preamplifier's DC gain with the latch in reset, and ``python -m proxel.characterise`` writes the table above from it.

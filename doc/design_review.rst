@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. Rows 12 and 13 come from the comparator's own design runs. A row whose cover names a block that is not built yet has its item in ``signoff/pending``.
+Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. Rows 12 and 13 come from the comparator's own design runs. Rows 14 and 15 are cases C and E of the review of the floor plan and the corners, made by reading and hand calculation, with case C rerun on the extracted comparator (40 samples) and case E found by measurement. A row whose cover names a block that is not built yet has its item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -70,10 +70,20 @@ Each row is a failing case found against the architecture, with its severity, th
    * - 12
      - With a strong latch tail switch (4/0.45) the latch input devices integrate with about 1.9 V of overdrive, because OP and ON sit near 2.7 V. A femtofarad of unequal wiring load on the latch nodes then refers to the comparator's input as several millivolts even after the preamplifier's gain. The extracted cell had a mean offset of 8.5 mV at ss_hot and 3.3 V while the schematic's was zero, and offset_3sigma failed.
      - high
-     - The latch tail switch is 1/1, which limits the latch current and keeps the overdrive small. The router mirrors the trunks of paired nets about the cell's centre, lays the tracks of a channel out as a palindrome of the pairs, and keeps the preamplifier's outputs and load chains away from nets that swing rail to rail. The mean is now 1.2 mV to 2.1 mV.
+     - The latch tail switch is 1/1, which limits the latch current and keeps the overdrive small. The router mirrors the trunks of paired nets about the cell's centre, lays the tracks of a channel out as a palindrome of the pairs, and keeps the preamplifier's outputs and load chains away from nets that swing rail to rail. The mean was 1.2 mV to 2.1 mV on the first comparator and is within 0.7 mV of zero on the present one.
      - Row offset_3sigma on the extracted comparator in every sign-off run. tests/test_layout.py covers the mirrored trunks and the track order.
    * - 13
      - At the strobe the latch input devices draw their gate charge from OP and ON through the 165 kOhm loads. With the strong tail switch OP and ON fell by about 1.2 V, which at a common mode of 3.3 V puts the preamplifier pair's drains below its tail and cuts its gain at the decision to about 2.5.
      - medium
      - The weak latch tail of row 12 keeps the latch's tail node high while it integrates, so most of the gate charge is drawn after the decision. OP and ON still fall by about 0.9 V by the end of the strobe (extracted cell, ss_hot, 1.2 V). The offset row holds at 3.3 V with the same standard deviation as at 1.2 V.
      - Row offset_3sigma at vcm 3.3 V at three corners, in every sign-off run.
+   * - 14
+     - Resistor corners paired with the cmim corner (ss_hot with rhigh wcs) give a resistor-loaded preamplifier more gain than typical resistors, so the offset row would read low. Hot with rhigh bcs divides the latch's offset least: ss at 3.135 V and 85 C with cmim and rhigh bcs gave 9.86 mV at 1.2 V on the first comparator, 0.14 mV from the limit.
+     - medium
+     - The specification pairs ss_hot with rhigh bcs and ff_cold with rhigh wcs. The preamplifier's loads are PMOS devices with grounded gates, whose resistance rises at slow and hot and does not follow the resistor corner, so the gain varies by 1.6 over the corners instead of 2.7. The worst offset is now 8.05 mV at ff_cold, the corner of the lowest gain.
+     - Row offset_3sigma at the new ss_hot and ff_cold, 40 samples at three common modes on the extracted comparator, in every sign-off run. doc/comparator_gain.rst gives the gain at each corner.
+   * - 15
+     - The power budget gave the comparator 9 uA, but the first comparator drew 23 uA to 27 uA at 40 MHz. In the supply bench with the pixel's 1 ns strobe it drew 28.7 uA to 36.2 uA on its schematic, and its latch did not regenerate within the strobe at ss_hot even for 20 mV, so OUT was not set. The pixel would exceed the 50 uA row.
+     - high
+     - The project's row comparator_current bounds the comparator at 10 uA at every corner, measured by benches/supply.sp on the extracted cell, and python -m proxel.characterise supply splits the current by group. The redesign (PMOS loads, 4/1 latch pair, small cross-coupled and reset devices) draws 21.6 uA to 27.5 uA extracted and decides 20 mV within the strobe at every corner. The row is not met, and it is a stretch row because the locked list of open items has no row for it. The attempts are listed in doc/comparator.rst.
+     - Stretch row comparator_current at three corners and three common modes in every sign-off run; tests/test_supply.py for the bench and the split.

@@ -75,7 +75,7 @@ def split_deck(text):
     return text[:at] + '\n' + '\n'.join(extra) + text[at:]
 
 
-def supply_split(corner, vcm=2.25, vdiff=0.005, netlist=ROOT / 'cells' / 'comparator.spice', workdir=None):
+def supply_split(corner, vcm=2.25, vdiff=0.02, netlist=ROOT / 'cells' / 'comparator.spice', workdir=None):
     """The comparator's average supply current at 40 MHz and its share by group, in uA."""
     folder = Path(workdir or tempfile.mkdtemp(prefix='split-'))
     folder.mkdir(parents=True, exist_ok=True)
@@ -107,7 +107,19 @@ def table():
     return '\n'.join(lines)
 
 
+def print_split(netlist):
+    names = ['icomp_ua'] + [f'split_{name}_ua' for name in SUPPLY_GROUPS]
+    print('corner   ' + '  '.join(f'{name:>16}' for name in names))
+    for corner in CORNERS:
+        figures = supply_split(corner, netlist=netlist)
+        print(f'{corner:8} ' + '  '.join(f'{figures[name]:16.2f}' for name in names))
+
+
 def main(argv):
+    # python -m proxel.characterise supply [NETLIST] prints the supply split at the three corners
+    if argv[1:2] == ['supply']:
+        print_split(argv[2] if len(argv) > 2 else ROOT / 'cells' / 'comparator.spice')
+        return
     out = ROOT / 'doc' / 'comparator_gain.rst'
     out.write_text(table())
     print(f'wrote {out.relative_to(ROOT)}')
