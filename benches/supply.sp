@@ -9,14 +9,14 @@ Vdd vdd 0 {vdd}
 * STROBE as in the pixel: rises at 12.0 ns and falls 0.5 ns into the next period
 Vstrobe strobe 0 PULSE(0 {vdd} 11.95n 100p 100p 0.9n 12.5n)
 
-* +vdiff in even conversions and -vdiff in odd ones; the input turns 6 ns into each period
+* +vdiff in even conversions and -vdiff in odd ones; the input turns 1 ns into each period, after the reset
 Vcm cm 0 {vcm}
 Vhalfp inp cm PULSE({-vdiff/2} {vdiff/2} 1n 100p 100p 12.4n 25n)
 Vhalfn cm inn PULSE({-vdiff/2} {vdiff/2} 1n 100p 100p 12.4n 25n)
 
 X1 inp inn vb strobe out vdd 0 comparator
 
-* the operating point may put the NAND latch at its balance point; start it low, the opposite of the first decision
+* the operating point may leave the NOR latch at its balance point; it starts low, the opposite of the first decision
 .ic v(out)=0
 
 .control

@@ -22,7 +22,7 @@ def preamp_gain(corner, vcm, netlist=ROOT / 'cells' / 'comparator.spice', workdi
                      expect=['preamp_gain', 'out_level', 'tail_level'])
 
 
-MODELS = {'sg13_hv_nmos': 'nmos', 'sg13_hv_pmos': 'pmos', 'rhigh': 'rhigh'}
+MODELS = ('sg13_hv_nmos', 'sg13_hv_pmos')
 SUPPLY_GROUPS = ('preamp', 'latch', 'output')
 WINDOW = re.compile(r'^(\s*meas tran iavg avg i\(vdd\)) (from=\S+ to=\S+)\s*$', re.M)
 
@@ -50,12 +50,10 @@ def split_supply(text, cell='comparator', group=comparator.supply_group):
             out.append(line)
             continue
         model_at = next((k for k, word in enumerate(words) if '=' in word), len(words)) - 1
-        kind = MODELS.get(words[model_at])
-        if kind is None:
+        if words[model_at] not in MODELS:
             raise spice.SpiceError(f'{cell}: no supply group for the device {line.strip()!r}')
         nets = words[1:model_at]
-        channel = [nets[0], nets[2]] if kind in ('nmos', 'pmos') else nets[:2]
-        name = group(kind, channel)
+        name = group([nets[0], nets[2]])
         found.add(name)
         out.append(' '.join([words[0]] + [f'VDD_{name}' if net == 'VDD' else net for net in nets]
                              + words[model_at:]))

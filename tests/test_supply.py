@@ -104,13 +104,13 @@ def test_split_puts_each_group_behind_its_source():
         assert f'Vsplit_{name} VDD VDD_{name} 0' in text
 
 
-@pytest.mark.parametrize('kind, nets, group', [
-    ('pmos', ['OP', 'VDD'], 'preamp'),
-    ('rhigh', ['VDD', 'rn1'], 'preamp'),
-    ('pmos', ['q1', 'VDD'], 'latch'),
-    ('pmos', ['VDD', 'P2'], 'latch'),
-    ('pmos', ['S1', 'VDD'], 'output'),
-    ('pmos', ['x1', 'VDD'], 'output'),
+@pytest.mark.parametrize('nets, group', [
+    (['OP', 'VDD'], 'preamp'),
+    (['VDD', 'on'], 'preamp'),
+    (['q1', 'VDD'], 'latch'),
+    (['VDD', 'P2'], 'latch'),
+    (['S1', 'VDD'], 'output'),
+    (['OUT', 'x1'], 'output'),
 ])
-def test_group_follows_the_channel_nets(kind, nets, group):
-    assert comparator.supply_group(kind, nets) == group
+def test_group_follows_the_channel_nets(nets, group):
+    assert comparator.supply_group(nets) == group

@@ -19,10 +19,10 @@ PREAMP_NETS = {"OP", "ON", "TAIL"}
 LATCH_NETS = {"P1", "P2", "Q1", "Q2", "LS"}
 
 
-def supply_group(kind, channel_nets):
+def supply_group(channel_nets):
     """The part of the comparator that a device drawing from VDD belongs to."""
     nets = {net.upper() for net in channel_nets} - {"VDD", "GND"}
-    if kind == "rhigh" or nets & PREAMP_NETS:
+    if nets & PREAMP_NETS:
         return "preamp"
     if nets & LATCH_NETS:
         return "latch"
