@@ -179,7 +179,7 @@ Hand estimate at tt on the extracted cell, as C V f at 40 MHz and 3.3 V:
 
 The estimate is 17.1 uA against 24.8 uA measured. The rest is the current that flows through both devices of each inverter and of the NOR latch while the Q nodes fall, and through the cross-coupled pair before it regenerates. ``tests/test_supply.py`` checks the split a second way: the switched part, taken as twice the difference between runs at 40 MHz and 20 MHz, agrees with the latch and output groups within 20 %, and the groups add up to the total within 1 %.
 
-The comparator's own row, comparator_current, bounds the figure at 10 uA at every corner, and it is not met: the worst figure is 27.5 uA at ff_cold and 3.3 V. The row is a stretch row, because the locked list of open items has no row under which it could stand. The extraction adds half again to the schematic's figure, most of it on OUT and OUTB, which run the width of the cell in the mirrored rows (11 fF each), and on the Q nodes (11 fF each). The compact layout of the next issue will shorten these nets.
+The comparator's own row, comparator_current, bounds the figure at 10 uA at every corner, and it is not met: the worst figure is 27.5 uA at ff_cold and 3.3 V. The row is a stretch row, because the locked list of open items has no row under which it could stand. The extraction adds half again to the schematic's figure. The Q nodes carry 11 fF of wiring each, and so do OUT and OUTB, which run the width of the cell in the mirrored rows. The slower Q edges also lengthen the time in which both devices of each inverter conduct.
 
 What was tried to bring the current down, each with the reason it was left:
 
@@ -205,6 +205,9 @@ What was tried to bring the current down, each with the reason it was left:
    * - Input pair on the Q nodes, no cross-coupled NMOS
      - 21 uA to 38 uA on the schematic
      - After the decision the high side conducts through its PMOS and its input device until the strobe falls. A weaker tail cut this, but then the latch did not decide within the strobe.
+   * - NOR latch in two short rows of its own above the latch, so that OUT and OUTB stay short
+     - 23.2 uA at tt and 26.0 uA at ff_cold on the extracted cell, 1.4 uA less
+     - The routing of every channel changed, and the mean offset moved to 2.3 mV at ss_hot and 4.0 mV at ff_cold, with 11.3 mV at ff_cold (40 samples)
    * - No reset switches on P1 and P2
      - 0.3 uA less of 10.2 uA on the schematic
      - P1 and P2 still charge to about 2.4 V through the cross-coupled NMOS, and the saving did not justify a latch whose internal nodes start below VDD
