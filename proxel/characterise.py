@@ -24,6 +24,7 @@ def preamp_gain(corner, vcm, netlist=ROOT / 'cells' / 'comparator.spice', workdi
 
 MODELS = ('sg13_hv_nmos', 'sg13_hv_pmos')
 SUPPLY_GROUPS = ('preamp', 'latch', 'output')
+SPLIT_FIGURES = ('icomp_ua',) + tuple(f'split_{name}_ua' for name in SUPPLY_GROUPS)
 WINDOW = re.compile(r'^(\s*meas tran iavg avg i\(vdd\)) (from=\S+ to=\S+)\s*$', re.M)
 
 
@@ -83,9 +84,8 @@ def supply_split(corner, vcm=2.25, vdiff=0.02, netlist=ROOT / 'cells' / 'compara
     split = folder / 'split.spice'
     split.write_text(split_supply(source.read_text()))
     deck = split_deck((ROOT / 'benches' / 'supply.sp').read_text())
-    names = ['icomp_ua'] + [f'split_{name}_ua' for name in SUPPLY_GROUPS]
-    figures = spice.run(deck, corner, {'vcm': vcm, 'vdiff': vdiff}, [split], workdir=folder, expect=names)
-    return {name: figures[name] for name in names}
+    figures = spice.run(deck, corner, {'vcm': vcm, 'vdiff': vdiff}, [split], workdir=folder, expect=SPLIT_FIGURES)
+    return {name: figures[name] for name in SPLIT_FIGURES}
 
 
 def table():
@@ -106,11 +106,10 @@ def table():
 
 
 def print_split(netlist):
-    names = ['icomp_ua'] + [f'split_{name}_ua' for name in SUPPLY_GROUPS]
-    print('corner   ' + '  '.join(f'{name:>16}' for name in names))
+    print('corner   ' + '  '.join(f'{name:>16}' for name in SPLIT_FIGURES))
     for corner in CORNERS:
         figures = supply_split(corner, netlist=netlist)
-        print(f'{corner:8} ' + '  '.join(f'{figures[name]:16.2f}' for name in names))
+        print(f'{corner:8} ' + '  '.join(f'{figures[name]:16.2f}' for name in SPLIT_FIGURES))
 
 
 def main(argv):

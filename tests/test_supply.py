@@ -14,12 +14,11 @@ POINT = {'vcm': 2.25, 'vdiff': 0.02}
 TAIL_UA = 5.0
 
 
-def run(tmp_path, deck=None, includes=None, name='run'):
+def run(tmp_path, deck, name):
     require_tools()
     folder = tmp_path / name
     folder.mkdir()
-    text = deck if deck is not None else DECK.read_text()
-    return spice.run(text, 'tt', POINT, includes or [SCHEMATIC], workdir=folder, expect=['icomp_ua'])
+    return spice.run(deck, 'tt', POINT, [SCHEMATIC], workdir=folder, expect=['icomp_ua'])
 
 
 @pytest.fixture(scope='module')
@@ -29,7 +28,7 @@ def split(tmp_path_factory):
 
 
 def test_groups_add_up_to_the_total(split):
-    groups = sum(split[f'split_{name}_ua'] for name in characterise.SUPPLY_GROUPS)
+    groups = sum(split[name] for name in characterise.SPLIT_FIGURES[1:])
     assert groups == pytest.approx(split['icomp_ua'], rel=0.01)
 
 
@@ -56,8 +55,8 @@ def half_rate(text):
 def test_switched_share_agrees_with_a_run_at_half_the_rate(tmp_path, split):
     # the static part stays and the switched part halves at 20 MHz, so twice the difference is the switched
     # current at 40 MHz; it is compared with the latch and output groups of the split
-    full = run(tmp_path, name='full')['icomp_ua']
-    half = run(tmp_path, deck=half_rate(DECK.read_text()), name='half')['icomp_ua']
+    full = run(tmp_path, DECK.read_text(), 'full')['icomp_ua']
+    half = run(tmp_path, half_rate(DECK.read_text()), 'half')['icomp_ua']
     switched = 2 * (full - half)
     assert switched == pytest.approx(split['split_latch_ua'] + split['split_output_ua'], rel=0.2)
     assert full - switched == pytest.approx(split['split_preamp_ua'], rel=0.2)
@@ -88,7 +87,7 @@ def test_netlist_without_the_cell_fails():
         characterise.split_supply('.subckt other A VDD GND\nR1 A VDD 1k\n.ends\n')
 
 
-def test_device_of_no_group_fails(tmp_path):
+def test_device_of_no_group_fails():
     # the wrapper of a test case instantiates the core on VDD, which is no kit device
     text = (CASES / 'swapped_inputs.spice').read_text()
     with pytest.raises(spice.SpiceError, match='no supply group'):
