@@ -48,19 +48,19 @@ Devices
      - Size (W/L in um)
      - Note
    * - Preamplifier pair
-     - 16/2 each side, as two 8/2 devices
-     - Common centroid ABBA with dummies, drawn by ``matched_pair``
+     - 16/2 each side, as four 4/2 devices
+     - Common centroid ABBAABBA with dummies, drawn by ``matched_pair``
    * - Preamplifier tail
      - 4/2, in two halves of 2/2
-     - The halves flank the middle of the pair
+     - The halves flank the pair
    * - Loads
      - PMOS 0.5/6.5, gate on GND
      - About 200 kOhm at tt in the linear region
    * - Latch input pair
-     - 4/1
+     - 4/1, two fingers of 2/1
      - Gates on OP and ON
    * - Latch tail switch
-     - 1/1
+     - 1/0.7
      - Deliberately weak (see below)
    * - Latch cross-coupled NMOS and PMOS
      - 1/0.5
@@ -116,14 +116,16 @@ The specification limits the mean offset plus and minus three standard deviation
      - root sum of squares, without the cross-coupled pairs
      - 1.97 mV
 
-Monte Carlo runs give more than this. During the design, the offset of one schematic fell from 2.46 mV to 2.17 mV (40 samples, tt) when its 0.3/7 loads were replaced by 1/23 loads of the same ratio, so the loads' share is larger than the laws above give. A run of the final schematic (``signoff sim signoff/pixel.toml offset --schematic --samples 40 --at vcm=1.2``) gave 2.59 mV at ss_hot and 3.11 mV at ff_cold, with means within 0.04 mV of zero. The extracted cell gives 2.0 mV to 2.5 mV (see the results). Its wiring slows the latch, which then integrates the preamplifier's output for longer before it regenerates, so the latch's share falls.
+Monte Carlo runs give more than this. During the design, the offset of one schematic fell from 2.46 mV to 2.17 mV (40 samples, tt) when its 0.3/7 loads were replaced by 1/23 loads of the same ratio, so the loads' share is larger than the laws above give. A run of the four-row cell's schematic with its 1/1 latch tail (``signoff sim signoff/pixel.toml offset --schematic --samples 40 --at vcm=1.2``) gave 2.59 mV at ss_hot and 3.11 mV at ff_cold, with means within 0.04 mV of zero, and its extracted cell gave 2.0 mV to 2.5 mV. Its wiring slowed the latch, which then integrated the preamplifier's output for longer before it regenerated, so the latch's share fell. The compact cell gives 1.9 mV to 3.0 mV (see the results).
 
-The aim was a worst mean plus 3 sigma of 7 mV or less with a mean under 1 mV. The mean is within 0.7 mV of zero at every point, and the worst figure is 8.05 mV at ff_cold and 1.2 V.
+The aim was a worst mean plus 3 sigma of 7 mV or less with a mean under 1 mV. The mean is within 0.6 mV of zero at every point, and the worst figure is 9.45 mV at ff_cold and 1.2 V, so the aim is not reached.
 
 Latch tail
 ----------
 
-The latch's input devices see OP and ON, which sit near 2.6 V to 3.2 V. With a strong tail switch the tail node LS falls to ground at the strobe and the input devices integrate with a large overdrive. The latch then refers an unequal load on its internal nodes to its input as the fraction of unequal capacitance times half the overdrive, so wiring that is not mirrored becomes a systematic offset. The first comparator with a 4/0.45 tail had a mean offset of 8.5 mV on one extracted layout, and the present cell with a 2/0.5 tail had means of 4.9 mV at ss_hot and 7.5 mV at ff_cold (``signoff sim`` offset, 16 samples, during the design). The tail switch is 1/1.
+The latch's input devices see OP and ON, which sit near 2.6 V to 3.2 V. With a strong tail switch the tail node LS falls to ground at the strobe and the input devices integrate with a large overdrive. The latch then refers an unequal load on its internal nodes to its input as the fraction of unequal capacitance times half the overdrive, so wiring that is not mirrored becomes a systematic offset. The first comparator with a 4/0.45 tail had a mean offset of 8.5 mV on one extracted layout, and the four-row cell with a 2/0.5 tail had means of 4.9 mV at ss_hot and 7.5 mV at ff_cold (``signoff sim`` offset, 16 samples, during the design).
+
+The tail switch was 1/1 in the four-row cell. In the compact cell the Q nodes carry their GND shields (see Layout), and with a 1/1 tail the latch no longer decided 20 mV within the 0.9 ns that STROBE is high at ss_hot and 1.2 V: Q1 and Q2 stood at 1.4 V and 2.2 V when STROBE fell, so the NOR latch was not set. A 2/1 tail decided in time but raised the offset to 11.9 mV at ff_cold and 1.2 V (``signoff run``, 40 samples, during the design). The tail is 1/0.7, between the two.
 
 Supply current
 --------------
@@ -169,6 +171,39 @@ The input is 20 mV. With 5 mV the extracted latch does not regenerate within the
      - 13.87
      - 8.30
 
+The figures above are for the four-row cell. The same command on the compact cell's extracted netlist (on 2026-12-22, from the sign-off run of the commit that adds the compact layout) gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14
+
+   * - Corner
+     - Netlist
+     - Total (uA)
+     - Preamplifier (uA)
+     - Latch (uA)
+     - Output stage (uA)
+   * - tt
+     - extracted
+     - 27.59
+     - 5.11
+     - 13.58
+     - 8.89
+   * - ss_hot
+     - extracted
+     - 24.79
+     - 5.09
+     - 10.74
+     - 8.96
+   * - ff_cold
+     - extracted
+     - 30.50
+     - 5.14
+     - 15.69
+     - 9.67
+
+The compact cell draws 2.8 uA to 3.2 uA more than the four-row cell, in the latch and the output stage. Its GND shields add 3 fF to 4 fF from each Q node to GND (extracted netlists of design runs with and without them), and OUT and OUTB still cross the whole NMOS row, because the two halves of the NOR latch sit at its ends. In a design run without the shields the current was about 1 uA lower at every corner, and the mean offset was -6.4 mV at ff_cold. The rest of the difference was not traced.
+
 The first comparator drew 28.7 uA to 36.2 uA on its schematic in the same bench at tt and ff_cold, and at ss_hot it gave wrong decisions even at 20 mV.
 
 Hand estimate at tt on the extracted cell, as C V f at 40 MHz and 3.3 V:
@@ -179,7 +214,7 @@ Hand estimate at tt on the extracted cell, as C V f at 40 MHz and 3.3 V:
 
 The estimate is 17.1 uA against 24.8 uA measured. The rest is the current that flows through both devices of each inverter and of the NOR latch while the Q nodes fall, and through the cross-coupled pair before it regenerates. ``tests/test_supply.py`` checks the split a second way: the switched part, taken as twice the difference between runs at 40 MHz and 20 MHz, agrees with the latch and output groups within 20 %, and the groups add up to the total within 1 %.
 
-The comparator's own row, comparator_current, bounds the figure at 10 uA at every corner, and it is not met: the worst figure is 27.5 uA at ff_cold and 3.3 V. The row is a stretch row, because the locked list of open items has no row under which it could stand. The extraction adds half again to the schematic's figure. The Q nodes carry 11 fF of wiring each, and so do OUT and OUTB, which run the width of the cell in the mirrored rows. The slower Q edges also lengthen the time in which both devices of each inverter conduct.
+The comparator's own row, comparator_current, bounds the figure at 10 uA at every corner, and it is not met: the worst figure was 27.5 uA at ff_cold and 3.3 V on the four-row cell and is 30.7 uA on the compact cell. The row is a stretch row, because the locked list of open items has no row under which it could stand. The extraction adds half again to the schematic's figure. The Q nodes carry 11 fF of wiring each, and so do OUT and OUTB, which run the width of the cell in the mirrored rows. The slower Q edges also lengthen the time in which both devices of each inverter conduct.
 
 What was tried to bring the current down, each with the reason it was left:
 
@@ -217,20 +252,29 @@ Most of the latch's share is set by the input pair's channel charge and by the P
 Layout
 ------
 
-The cell has four rows: the preamplifier, the loads, the latch's NMOS devices with the NMOS of the inverters and NOR latch, and their PMOS devices. Every row is mirrored about the centre of the cell, with the left half driving Q1 (the ON side) and the right half Q2 (the OP side). Nets run on Metal3 tracks in the channels between rows and change channels on Metal4 trunks.
+.. figure:: comparator_layout.png
 
-The router keeps the two halves alike, because an unequal load on the latch nodes is a systematic offset.
+   The comparator as built, drawn by ``doc/layout_picture.py`` from ``build/gds/comparator.gds``. INP and INN enter at the bottom, the other ports at the top.
 
-- The trunks of each pair of nets (ON and OP, P1 and P2, Q1 and Q2, S1 and R1, OUTB and OUT, x2 and x1, GND and VDD) are placed at mirrored positions. STROBE runs on the centre line.
-- Within a channel the pairs form a palindrome: the left nets in order, then nets of no pair, then the right nets in reverse order. A net that runs the width of the cell then has the mirror image of its partner's neighbours.
-- The preamplifier outputs are high-impedance nodes. They never take the track next to a net that swings rail to rail, and the OP and ON trunks keep 2.8 um from such a net's trunk.
+The cell has three rows. The preamplifier lies at the bottom with its gates facing down, so that INP and INN reach it on Metal3 tracks along the bottom edge. The pair is four 4/2 units a side in ABBAABBA order between dummies, with the two halves of the tail at the ends of the row. Above it lies the NMOS row of the latch, the inverters and the NOR latch, and at the top the PMOS row, with the two loads at its ends. Every row is mirrored about the centre of the cell, with the left half on the Q1 side (ON) and the right half on the Q2 side (OP). STROBE, VB, OUT, VDD and GND reach the top edge on Metal4 trunks and are labelled there.
 
-The cell measures 1745 um2, where the first comparator measured 2911 um2. Most of the saving is the rhigh row.
+Routing runs over the devices instead of in channels between the rows. Every pin has a Metal2 stub to a Metal3 track of its net, and the tracks of a net in different channels are joined by a Metal4 trunk. The router (``proxel/route.py``) puts each track on the free level nearest its pins, keeping the Metal3 pitch between tracks and the Metal2 spacing between stubs in neighbouring columns. Tracks therefore lie over the preamplifier and the latch's input devices wherever their stubs find free columns. A channel whose nets do not fit grows by one track pitch and the cell is routed again. Placement (``proxel/place.py``), routing and drawing (``proxel/layout.py``) are separate modules for reuse in the pixel. Two PMOS devices in a row abut, so that their pSD merges, and the block draws one thick-oxide region and one N-well over the PMOS row.
+
+The router keeps the two halves alike, because an unequal load on the latch nodes is a systematic offset:
+
+- Where the pins of a pair are mirror images of each other in a channel, both nets take the same level, so that every placement stays mirrored.
+- Where the tracks of such a pair overlap, because both nets cross the centre (Q1 and Q2, OUT and OUTB), they take two neighbouring levels with free levels on their outer sides. Q1 and Q2 have GND tracks on both outer sides instead, so that each sees GND and the other.
+- The trunks of each pair are mirrored, and STROBE runs on the centre line. OUTB's trunk runs to the top edge like OUT's.
+- OP and ON never lie within one free level of a net that swings rail to rail, and their trunks keep 2.8 um from such a net's trunk.
+
+During the design the extracted cell was run with the offset bench at tt and 1.2 V without mismatch. With the first version of this router, which placed every net on its own, the mean offset was -7.9 mV. Q2 had 1.9 fF more to VDD than Q1 and Q1 about 1 fF more to OUTB, and removing the capacitors on Q1 and Q2 from the extracted netlist brought the offset to +0.5 mV. The latch's sensitivity is thus about 7 mV at the input for each fF of difference between the loads of Q1 and Q2. Mirrored placement brought the mean to -2.7 mV, and the GND shields to +0.4 mV.
+
+The cell measures 38.8 um by 17.4 um (674 um2), against 1745 um2 for the four-row cell and 2911 um2 for the first comparator. The project's configuration holds it under 1000 um2 with a goal on comparator.area_um2.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/pixel.toml`` on 2026-12-22, run on the tree of the commit that adds this page, with the benches on the extracted netlist (Magic, wiring capacitance). Offset is the mean and standard deviation of 40 mismatch samples; the limit applies to the mean plus and minus three standard deviations.
+The figures below come from ``signoff run signoff/pixel.toml`` on 2026-12-22, run on the tree of the commit that adds the compact layout, with the benches on the extracted netlist (Magic, wiring capacitance). Offset is the mean and standard deviation of 40 mismatch samples; the limit applies to the mean plus and minus three standard deviations.
 
 .. list-table::
    :header-rows: 1
@@ -243,57 +287,57 @@ The figures below come from ``signoff run signoff/pixel.toml`` on 2026-12-22, ru
      - Mean - 3 sigma, mean + 3 sigma (mV)
    * - tt
      - 1.2
-     - -0.10
-     - 2.21
-     - -6.74, 6.53
+     - 0.44
+     - 2.45
+     - -6.92, 7.80
    * - tt
      - 2.25
-     - -0.15
-     - 2.15
-     - -6.60, 6.30
+     - 0.37
+     - 2.35
+     - -6.66, 7.41
    * - tt
      - 3.3
-     - -0.19
-     - 2.13
-     - -6.58, 6.21
+     - 0.34
+     - 2.31
+     - -6.59, 7.27
    * - ss_hot
      - 1.2
-     - 0.15
-     - 2.00
-     - -5.87, 6.16
-   * - ss_hot
-     - 2.25
-     - 0.11
+     - 0.42
      - 1.97
-     - -5.78, 6.01
+     - -5.50, 6.34
+   * - ss_hot
+     - 2.25
+     - 0.39
+     - 1.91
+     - -5.34, 6.12
    * - ss_hot
      - 3.3
-     - 0.02
-     - 1.98
-     - -5.94, 5.97
+     - 0.29
+     - 1.94
+     - -5.54, 6.12
    * - ff_cold
      - 1.2
-     - -0.57
-     - 2.50
-     - -8.05, 6.92
+     - 0.56
+     - 2.97
+     - -8.34, 9.45
    * - ff_cold
      - 2.25
-     - -0.63
-     - 2.40
-     - -7.84, 6.59
+     - 0.46
+     - 2.82
+     - -8.00, 8.92
    * - ff_cold
      - 3.3
-     - -0.69
-     - 2.37
-     - -7.79, 6.41
+     - 0.38
+     - 2.75
+     - -7.88, 8.65
 
-The worst figure is 8.05 mV at ff_cold and 1.2 V, against the limit of 10 mV.
+The worst figure is 9.45 mV at ff_cold and 1.2 V, against the limit of 10 mV. The four-row cell reached 8.05 mV with means of up to 0.69 mV; the compact cell has smaller means (0.29 mV to 0.56 mV) and a larger spread, because its faster latch tail leaves more of the latch's own offset at the input.
 
-Resolve time, STROBE edge to OUT at half VDD, for 5 mV after a decision of the other sign, is 0.67 ns to 1.93 ns over the three corners, three common modes and both signs (the worst at ss_hot, 1.2 V, +5 mV); the limit is 12.5 ns.
+Resolve time, STROBE edge to OUT at half VDD, for 5 mV after a decision of the other sign, is 0.69 ns to 2.25 ns over the three corners, three common modes and both signs (the worst at ss_hot, 1.2 V, +5 mV); the limit is 12.5 ns.
 
-The supply current at 40 MHz with 20 mV is 21.6 uA to 27.5 uA over the three corners and common modes (the worst at ff_cold, 3.3 V), against the project's bound of 10 uA.
+The supply current at 40 MHz with 20 mV is 24.7 uA to 30.7 uA over the three corners and common modes (the worst at ff_cold, 3.3 V), against the project's bound of 10 uA. The four-row cell drew 21.6 uA to 27.5 uA.
 
-DRC and LVS of the comparator and of the stand-alone matched_pair are clean in the same run.
+The cell measures 674 um2 (goal at most 1000 um2). DRC and LVS of the comparator and of the stand-alone matched_pair are clean in the same run.
 
 Benches
 -------

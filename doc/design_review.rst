@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. Rows 12 and 13 come from the comparator's own design runs. Rows 14 and 15 are cases C and E of the review of the floor plan and the corners, made by reading and hand calculation, with case C rerun on the extracted comparator (40 samples) and case E found by measurement. A row whose cover names a block that is not built yet has its item in ``signoff/pending``.
+Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. Rows 12 and 13 come from the comparator's own design runs. Rows 14 to 18 are cases C, E, A, B and D of the review of the floor plan and the corners, made by reading and hand calculation, with case C rerun on the extracted comparator (40 samples) and case E found by measurement. A row whose cover names a block that is not built yet has its item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ Each row is a failing case found against the architecture, with its severity, th
    * - 12
      - With a strong latch tail switch (4/0.45) the latch input devices integrate with about 1.9 V of overdrive, because OP and ON sit near 2.7 V. A femtofarad of unequal wiring load on the latch nodes then refers to the comparator's input as several millivolts even after the preamplifier's gain. The extracted cell had a mean offset of 8.5 mV at ss_hot and 3.3 V while the schematic's was zero, and offset_3sigma failed.
      - high
-     - The latch tail switch is 1/1, which limits the latch current and keeps the overdrive small. The router mirrors the trunks of paired nets about the cell's centre, lays the tracks of a channel out as a palindrome of the pairs, and keeps the preamplifier's outputs and load chains away from nets that swing rail to rail. The mean was 1.2 mV to 2.1 mV on the first comparator and is within 0.7 mV of zero on the present one.
-     - Row offset_3sigma on the extracted comparator in every sign-off run. tests/test_layout.py covers the mirrored trunks and the track order.
+     - The latch tail switch is weak (1/1, and 1/0.7 in the compact cell), which limits the latch current and keeps the overdrive small. The router mirrors the trunks of paired nets about the cell's centre and keeps the preamplifier's outputs away from nets that swing rail to rail. In the compact cell it also places every mirrored pair of nets as mirror images and puts GND tracks on both sides of Q1 and Q2 where they cross (doc/comparator.rst, Layout).
+     - Row offset_3sigma on the extracted comparator in every sign-off run. tests/test_layout.py covers the mirrored trunks, the mirrored levels of pairs and the shields.
    * - 13
      - At the strobe the latch input devices draw their gate charge from OP and ON through the 165 kOhm loads. With the strong tail switch OP and ON fell by about 1.2 V, which at a common mode of 3.3 V puts the preamplifier pair's drains below its tail and cuts its gain at the decision to about 2.5.
      - medium
@@ -80,10 +80,25 @@ Each row is a failing case found against the architecture, with its severity, th
    * - 14
      - Resistor corners paired with the cmim corner (ss_hot with rhigh wcs) give a resistor-loaded preamplifier more gain than typical resistors, so the offset row would read low. Hot with rhigh bcs divides the latch's offset least: ss at 3.135 V and 85 C with cmim and rhigh bcs gave 9.86 mV at 1.2 V on the first comparator, 0.14 mV from the limit.
      - medium
-     - The specification pairs ss_hot with rhigh bcs and ff_cold with rhigh wcs. The preamplifier's loads are PMOS devices with grounded gates, whose resistance rises at slow and hot and does not follow the resistor corner, so the gain varies by 1.6 over the corners instead of 2.7. The worst offset is now 8.05 mV at ff_cold, the corner of the lowest gain.
+     - The specification pairs ss_hot with rhigh bcs and ff_cold with rhigh wcs. The preamplifier's loads are PMOS devices with grounded gates, whose resistance rises at slow and hot and does not follow the resistor corner, so the gain varies by 1.6 over the corners instead of 2.7. The worst offset was 8.05 mV on the four-row cell and is 9.45 mV on the compact cell, both at ff_cold, the corner of the lowest gain.
      - Row offset_3sigma at the new ss_hot and ff_cold, 40 samples at three common modes on the extracted comparator, in every sign-off run. doc/comparator_gain.rst gives the gain at each corner.
    * - 15
      - The power budget gave the comparator 9 uA, but the first comparator drew 23 uA to 27 uA at 40 MHz. In the supply bench with the pixel's 1 ns strobe it drew 28.7 uA to 36.2 uA on its schematic, and its latch did not regenerate within the strobe at ss_hot even for 20 mV, so OUT was not set. The pixel would exceed the 50 uA row.
      - high
      - The project's row comparator_current bounds the comparator at 10 uA at every corner, measured by benches/supply.sp on the extracted cell, and python -m proxel.characterise supply splits the current by group. The redesign (PMOS loads, 4/1 latch pair, small cross-coupled and reset devices) draws 21.6 uA to 27.5 uA extracted and decides 20 mV within the strobe at every corner. The row is not met, and it is a stretch row because the locked list of open items has no row for it. The attempts are listed in doc/comparator.rst.
      - Stretch row comparator_current at three corners and three common modes in every sign-off run; tests/test_supply.py for the bench and the split.
+   * - 16
+     - Circuitry held under a 40 um plate has 1600 um2, and less than 1450 um2 inside the rings, against a budget of 1000 um2 for the comparator and 400 um2 for the front end plus rings and wiring. A plate grown to 45 um breaks the 70% TopMetal2 maximum even with 6% slits. The first comparator alone measured 2911 um2.
+     - high
+     - Circuitry lies inside the fence and the guard rings (about 45.8 um square), not only under the plate, and the plate and shield stay at most 40 um. The comparator is routed over its devices in three rows and measures 674 um2 (38.8 um by 17.4 um). The check under_plate became inside_pitch.
+     - The goal on comparator.area_um2 (at most 1000) in every sign-off run. inside_pitch, pitch_x and pitch_y are not built yet and stay in signoff/pending.
+   * - 17
+     - If OUT crossed the pixel as a vertical net, two pixels of a column would drive one OUT from their NOR latches at the same strobe, and the column would read the AND of its pixels. LVS of a 2x2 abutment would pass, because the schematic shares the net too.
+     - high
+     - OUT stays inside the pixel and eight nets cross the boundary. The 2x2 LVS expects four OUT nets. The tile adds a row-select driver and a column line.
+     - Not built yet. LVS of pixel_2x2, with the pixel and via_fence rows in signoff/pending. The comparator brings OUT to its top edge on Metal4 only as a port of the cell.
+   * - 18
+     - A fence centred on the pixel boundary leaves a 0.095 um by 0.19 um piece of each via in each pixel, which V1.a to V4.a refuse, and vias moved wholly inside on two edges leave the stand-alone fence open on the other two.
+     - medium
+     - Each pixel has a closed ring of whole via stacks just inside its box, with the strips running to the edge, so that abutted pixels form a double fence with the openings at the same offsets.
+     - Not built yet. DRC of pixel and pixel_2x2 and the structure check, with the via_fence, pixel and structure rows in signoff/pending.

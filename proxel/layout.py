@@ -1,16 +1,15 @@
-"""Row placement and channel routing of kit devices.
+"""Kit devices of a block, and the drawing of their rows and routes.
 
-A block is a list of rows of devices. Gate pins leave their device upwards and
-source, drain and resistor pins downwards on Metal2 stubs, and every net runs on
-one Metal3 track in each channel it touches. Nets that touch several channels
-are joined by Metal4 trunks over the rows.
+A block is a list of rows of devices. Gate pins face the channel above a row
+(below it, for a flipped row) and source, drain and tap pins the other one.
+proxel.place puts the rows and proxel.route their tracks; this module draws both.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
-from proxel import pdk
+from proxel import pdk, place, route
 
 UM = 1000
 
@@ -25,29 +24,16 @@ NWELL = (31, 0)
 THICKGATEOX = (44, 0)
 METAL3_LABEL = (30, 25)
 METAL2_LABEL = (10, 25)
+METAL4_LABEL = (50, 25)
 
-# routing pitches in dbu
-GRID = 5
-STUB_WIDTH = 200
-TRACK_WIDTH = 200
-TRACK_PITCH = 620
-TRUNK_PITCH = 700
-CLEARANCE = 700
-STUB_CONFLICT = 800
-DEVICE_GAP = 300
 GATE_BAR_LOW = 120
 GATE_BAR_HIGH = 620
 TGO_MARGIN = 300
 NWELL_MARGIN = 400
-RESISTOR_GAP = 600
-MIN_TRACK = 800
-# a sensitive net's trunk keeps this far from a noisy net's trunk
-QUIET_PITCH = 2800
 
-
-def snap(value):
-    """Rounds a length in dbu down to the 5 nm drawing grid."""
-    return value // GRID * GRID
+# rows of hv devices keep this apart, for the N-well and thick oxide rules
+ROW_GAP = 1000
+MAX_WIDENINGS = 80
 
 
 def um(value):
@@ -84,35 +70,6 @@ class Device:
         return None
 
 
-@dataclass
-class Pin:
-    net: str
-    x: int
-    y: int
-    up: bool
-
-
-@dataclass
-class Placed:
-    device: Device
-    cell: db.Cell
-    x: int = 0
-    y: int = 0
-    mirror: bool = False
-    pins: list = field(default_factory=list)
-
-    @property
-    def trans(self):
-        """Places the cell's bounding box with its lower left corner at (x, y)."""
-        box = self.cell.bbox()
-        if self.mirror:
-            return db.Trans(db.Trans.M90, db.Vector(self.x + box.right, self.y - box.bottom))
-        return db.Trans(db.Vector(self.x - box.left, self.y - box.bottom))
-
-    def bbox(self):
-        return self.cell.bbox().transformed(self.trans)
-
-
 def nmos(name, d, g, s, w, l, ng=1, b="GND"):
     return Device(name, "nmos", {"d": d, "g": g, "s": s, "b": b}, w, l, ng)
 
@@ -144,14 +101,13 @@ def subckt(name, ports, devices, comment_lines=()):
 
 
 class Builder:
-    """Places rows of devices in one cell and routes their nets."""
+    """Places rows of devices in one cell, routes their nets and draws both."""
 
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.rows = []
         self._vias = {}
-        self._sensitive, self._noisy, self._pairs = set(), set(), []
 
     def layer(self, spec):
         return self.layout.layer(*spec)
@@ -168,6 +124,14 @@ class Builder:
 
     def box(self, spec, left, bottom, right, top):
         self.cell.shapes(self.layer(spec)).insert(db.Box(left, bottom, right, top))
+
+    def box_at(self, trans, spec, left, bottom, right, top):
+        box = db.Box(left, bottom, right, top).transformed(trans)
+        self.cell.shapes(self.layer(spec)).insert(box)
+
+    def row(self, devices, mirror=False, flip=False):
+        """Adds a row, left to right; with mirror the right half is drawn mirrored, with flip the gates face down."""
+        self.rows.append((devices, mirror, flip))
 
     # devices
 
@@ -189,7 +153,7 @@ class Builder:
         return sorted(boxes, key=lambda b: (b.left, b.bottom))
 
     def _local_pins(self, device, cell):
-        """Pins in the cell's own coordinates, and the gate bar of a MOS device."""
+        """Pins (net, x, y, gate) in the cell's own coordinates, and the gate bar of a MOS device."""
         metal = self._shapes(cell, METAL1)
         pins, bar = [], None
         if device.kind in ("nmos", "pmos"):
@@ -198,297 +162,157 @@ class Builder:
                              and b.height() == active.height()})
             for index, (left, right) in enumerate(strips):
                 net = device.nets["s"] if index % 2 == 0 else device.nets["d"]
-                pins.append(Pin(net, (left + right) // 2, active.bottom + 150, False))
+                pins.append((net, (left + right) // 2, active.bottom + 150, False))
             fingers = sorted({(b.left, b.right) for b in self._shapes(cell, GATPOLY)})
             gate_x = (fingers[0][0] + fingers[-1][1]) // 2
             if device.ng % 2 == 0:
                 gate_x = (fingers[0][0] + fingers[0][1]) // 2
             gate_y = active.top + (GATE_BAR_LOW + GATE_BAR_HIGH) // 2
-            pins.append(Pin(device.nets["g"], gate_x, gate_y, True))
+            pins.append((device.nets["g"], gate_x, gate_y, True))
             bar = (fingers, active.top)
         elif device.kind == "rhigh":
             low, high = metal[0], metal[-1]
             if low.bottom > high.bottom:
                 low, high = high, low
-            pins.append(Pin(device.nets["a"], low.center().x, low.center().y, False))
-            pins.append(Pin(device.nets["b"], high.center().x, high.center().y, True))
+            pins.append((device.nets["a"], low.center().x, low.center().y, False))
+            pins.append((device.nets["b"], high.center().x, high.center().y, True))
         else:
             pad = max(metal, key=lambda b: b.area())
-            pins.append(Pin(device.nets["t"], pad.center().x, pad.center().y, False))
+            pins.append((device.nets["t"], pad.center().x, pad.center().y, False))
         return pins, bar
 
-    def _world_pins(self, placed):
-        pins, _ = self._local_pins(placed.device, placed.cell)
-        moved = []
-        for pin in pins:
-            point = placed.trans * db.Point(pin.x, pin.y)
-            moved.append(Pin(pin.net, point.x, point.y, pin.up))
-        return moved
-
-    def _draw_pins(self, placed):
-        pins, bar = self._local_pins(placed.device, placed.cell)
-        trans = placed.trans
-
-        # gate bar and contact
+    def _body(self, device, cell):
+        """The cell's extent without its N-well and thick oxide, which the block draws whole, and with the gate bar."""
+        region = db.Region()
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            if (info.layer, info.datatype) not in (NWELL, THICKGATEOX):
+                region.insert(db.Region(cell.begin_shapes_rec(index)).bbox())
+        _, bar = self._local_pins(device, cell)
         if bar:
             fingers, top = bar
-            for left, right in fingers:
-                self.box_at(trans, GATPOLY, left, top, right, top + GATE_BAR_LOW + 10)
-            self.box_at(trans, GATPOLY, fingers[0][0], top + GATE_BAR_LOW, fingers[-1][1], top + GATE_BAR_HIGH)
-        world = self._world_pins(placed)
-        for pin in world:
-            if pin.up and bar:
-                self.put_via("GatPoly", "Metal2", pin.x, pin.y)
-                self.box(METAL1, pin.x - 200, pin.y - 150, pin.x + 200, pin.y + 150)
-            else:
-                self.put_via("Metal1", "Metal2", pin.x, pin.y)
-        return world
+            region.insert(db.Box(fingers[0][0], top, fingers[-1][1], top + GATE_BAR_HIGH))
+        return region.bbox()
 
-    def box_at(self, trans, spec, left, bottom, right, top):
-        box = db.Box(left, bottom, right, top).transformed(trans)
-        self.cell.shapes(self.layer(spec)).insert(box)
+    # placement, routing, drawing
 
-    def row(self, devices, mirror=False):
-        """Adds a row, left to right; with mirror the right half is drawn mirrored."""
-        self.rows.append((devices, mirror))
+    def build(self, labels=(), nwell_rows=(), sensitive=(), noisy=(), pairs=(), edges=None, shielded=()):
+        """Places, routes and draws the rows.
 
-    # placement and routing
-
-    def build(self, labels=(), nwell_rows=(), sensitive=(), noisy=(), pairs=()):
-        """Places and routes the rows.
-
-        A sensitive net (a high-impedance node) never takes the track next to a
-        noisy one (a node that swings rail to rail), and its Metal4 trunk keeps
-        QUIET_PITCH from a noisy trunk. The trunks of each pair of nets (left,
-        right) lie mirrored about the centre of the cell.
+        A sensitive net (a high-impedance node) keeps an empty track and a
+        trunk distance of route.QUIET_PITCH from a noisy one (a node that swings
+        rail to rail). The trunks of each pair of nets (left, right) lie
+        mirrored about the centre of the cell. A port named in `edges["top"]`
+        or `edges["bottom"]` has a Metal4 trunk to that edge and its label on
+        the trunk's end; every other port is labelled on its lowest track.
+        Where the tracks of a pair in `shielded` overlap, GND tracks lie on
+        both outer sides.
         """
-        channels = len(self.rows) + 1
-        self._sensitive, self._noisy = set(sensitive), set(noisy)
-        self._pairs = list(pairs)
-
-        # x placement, rows centred on the widest
-        placed_rows = []
-        for devices, mirror in self.rows:
-            x = 0
-            placed = []
+        rows = []
+        for devices, mirror, flip in self.rows:
             half = len(devices) // 2
+            row = []
             for index, device in enumerate(devices):
                 cell = self._device_cell(device)
-                flip = mirror and index >= len(devices) - half
-                placed.append(Placed(device, cell, x, 0, flip))
-                gap = RESISTOR_GAP if device.kind == "rhigh" else DEVICE_GAP
-                x += cell.bbox().width() + gap
-            placed_rows.append(placed)
-        width = max(p[-1].bbox().right for p in placed_rows)
-        for placed in placed_rows:
-            shift = (width - placed[-1].bbox().right) // 2
-            for item in placed:
-                item.x += shift
+                turned = mirror and index >= len(devices) - half
+                row.append(place.Placed(device, cell, self._body(device, cell), mirror=turned, flip=flip))
+            rows.append(row)
+        width = place.centre(rows)
 
-        # y placement, channel by channel, with tracks ordered per channel
-        y = 0
-        channel_nets = []
-        for index in range(channels):
-            order = self._separate(self._order_or_shift(index, placed_rows))
-            channel_nets.append({net: y + CLEARANCE + k * TRACK_PITCH for k, net in enumerate(order) if net})
-            y += 2 * CLEARANCE + max(0, len(order) - 1) * TRACK_PITCH
-            if index < len(placed_rows):
-                placed = placed_rows[index]
-                low = min(item.cell.bbox().bottom for item in placed)
-                high = max(item.cell.bbox().top for item in placed)
-                for item in placed:
-                    item.y = y + item.cell.bbox().bottom - low
-                y += high - low
-        self.height = y
+        gaps = [0] + [ROW_GAP] * (len(rows) - 1) + [0]
+        failure = None
+        for _ in range(MAX_WIDENINGS):
+            extents, height = place.stack(rows, gaps)
+            pins = self._pins(rows)
+            ranges = [(extents[c - 1][0] if c else 0, extents[c][1] if c < len(rows) else height)
+                      for c in range(len(rows) + 1)]
+            router = route.Router(pins, ranges, width, pairs, sensitive, noisy, edges, shielded)
+            try:
+                tracks, stubs, vias, trunks = router.route()
+                break
+            except route.RouteError as error:
+                gaps[error.channel] += route.TRACK_PITCH
+                failure = error
+        else:
+            raise failure
+        self.gaps, self.height, self.width = gaps, height, width
 
-        # instances, pins and stubs
-        spans = {}
-        for index, placed in enumerate(placed_rows):
-            for item in placed:
-                self.cell.insert(db.CellInstArray(item.cell.cell_index(), item.trans))
-                item.pins = self._draw_pins(item)
-                for pin in item.pins:
-                    channel = index + 1 if pin.up else index
-                    track = channel_nets[channel][pin.net]
-                    low, high = sorted((pin.y, track))
-                    self.box(METAL2, pin.x - STUB_WIDTH // 2, low, pin.x + STUB_WIDTH // 2, high)
-                    self.put_via("Metal2", "Metal3", pin.x, track)
-                    spans.setdefault((channel, pin.net), []).append(pin.x)
-
-        # trunks on Metal4 for nets in several channels
-        channels_of = {}
-        for channel, net in spans:
-            channels_of.setdefault(net, []).append(channel)
-        trunk_x = self._trunks(spans, channels_of, width)
-
-        # tracks
-        for (channel, net), xs in spans.items():
-            track = channel_nets[channel][net]
-            xs = xs + ([trunk_x[net]] if net in trunk_x else [])
-            left, right = min(xs), max(xs)
-            if right - left < MIN_TRACK:
-                middle = snap((left + right) // 2)
-                left, right = middle - MIN_TRACK // 2, middle + MIN_TRACK // 2
-            self.box(METAL3, left - TRACK_WIDTH // 2, track - TRACK_WIDTH // 2, right + TRACK_WIDTH // 2,
-                     track + TRACK_WIDTH // 2)
-            if net in trunk_x:
-                self.put_via("Metal3", "Metal4", trunk_x[net], track)
-        for net, x in trunk_x.items():
-            ys = [channel_nets[c][net] for c in channels_of[net]]
-            self.box(METAL4, x - STUB_WIDTH // 2, min(ys) - 150, x + STUB_WIDTH // 2, max(ys) + 150)
-
-        # wells and oxide
-        for index in nwell_rows:
-            region = db.Region([item.bbox() for item in placed_rows[index]])
-            self.box(NWELL, *self._bounds(region.sized(NWELL_MARGIN)))
-        for placed in placed_rows:
-            if any(item.device.kind in ("nmos", "pmos") for item in placed):
-                region = db.Region([item.bbox() for item in placed if item.device.kind != "rhigh"])
-                self.box(THICKGATEOX, *self._bounds(region.sized(TGO_MARGIN)))
-
-        # port labels on their tracks
-        for net in labels:
-            for channel in range(channels):
-                if (channel, net) in spans:
-                    text = db.Text(net, db.Trans(db.Point(min(spans[(channel, net)]), channel_nets[channel][net])))
-                    self.cell.shapes(self.layer(METAL3_LABEL)).insert(text)
-                    break
-            else:
-                raise ValueError(f"port {net} has no track to carry its label")
-        self.placed_rows = placed_rows
+        self._draw_devices(rows)
+        self._draw_routes(tracks, stubs, vias, trunks)
+        self._draw_wells(rows, nwell_rows)
+        self._draw_labels(labels, tracks, trunks, edges or {})
+        self.placed_rows = rows
+        self.tracks = tracks
         return self.cell
 
-    def _clash(self, one, other):
-        return (one in self._sensitive and other in self._noisy) or (one in self._noisy and other in self._sensitive)
+    def _pins(self, rows):
+        pins = []
+        for index, row in enumerate(rows):
+            for item in row:
+                local, _ = self._local_pins(item.device, item.cell)
+                for net, x, y, gate in local:
+                    point = item.trans * db.Point(x, y)
+                    channel = index + 1 if gate != item.flip else index
+                    pins.append(route.Pin(net, point.x, point.y, channel))
+        return pins
 
-    def _separate(self, order):
-        """The track order with an empty track wherever a sensitive net would lie next to a noisy one."""
-        spaced = []
-        for net in order:
-            if spaced and self._clash(spaced[-1], net):
-                spaced.append(None)
-            spaced.append(net)
-        return spaced
+    def _draw_devices(self, rows):
+        for row in rows:
+            for item in row:
+                trans = item.trans
+                self.cell.insert(db.CellInstArray(item.cell.cell_index(), trans))
+                local, bar = self._local_pins(item.device, item.cell)
+                if bar:
+                    fingers, top = bar
+                    for left, right in fingers:
+                        self.box_at(trans, GATPOLY, left, top, right, top + GATE_BAR_LOW + 10)
+                    self.box_at(trans, GATPOLY, fingers[0][0], top + GATE_BAR_LOW, fingers[-1][1],
+                                top + GATE_BAR_HIGH)
+                for net, x, y, gate in local:
+                    point = trans * db.Point(x, y)
+                    if gate and bar:
+                        self.put_via("GatPoly", "Metal2", point.x, point.y)
+                        self.box(METAL1, point.x - 200, point.y - 150, point.x + 200, point.y + 150)
+                    else:
+                        self.put_via("Metal1", "Metal2", point.x, point.y)
 
-    def _trunks(self, spans, channels_of, width):
-        """Trunk positions near each net's median pin, kept a trunk pitch apart.
+    def _draw_routes(self, tracks, stubs, vias, trunks):
+        for stub in stubs:
+            self.box(METAL2, stub.left - route.STUB_HALF_WIDTH, stub.bottom, stub.right + route.STUB_HALF_WIDTH,
+                     stub.top)
+        for x, y in vias:
+            self.put_via("Metal2", "Metal3", x, y)
+        half = route.PAD
+        for track in tracks:
+            self.box(METAL3, track.left - half, track.y - half, track.right + half, track.y + half)
+            if track.net in trunks:
+                self.put_via("Metal3", "Metal4", trunks[track.net][0], track.y)
+        for x, bottom, top in trunks.values():
+            self.box(METAL4, x - half, bottom - 150, x + half, top + 150)
 
-        Nets are placed in order of their distance from the centre. The two nets
-        of a pair are placed together at mirrored positions, at the mean of their
-        distances from the centre or as near to it as both positions are free. A
-        net paired with itself is placed on the centre line or next to it.
-        """
-        centre = snap(width // 2)
-        wanted = {}
-        for net, chans in channels_of.items():
-            if len(chans) < 2:
+    def _draw_wells(self, rows, nwell_rows):
+        for index in nwell_rows:
+            region = db.Region([item.outline() for item in rows[index]])
+            self.box(NWELL, *self._bounds(region.sized(NWELL_MARGIN)))
+        # one oxide box over all rows, because rows closer than the oxide spacing rule must merge
+        region = db.Region([item.outline() for row in rows for item in row if item.device.kind != "rhigh"])
+        if not region.is_empty():
+            self.box(THICKGATEOX, *self._bounds(region.sized(TGO_MARGIN)))
+
+    def _draw_labels(self, labels, tracks, trunks, edges):
+        for net in labels:
+            if net in edges.get("top", ()) or net in edges.get("bottom", ()):
+                x, bottom, top = trunks[net]
+                y = top if net in edges.get("top", ()) else bottom
+                self.cell.shapes(self.layer(METAL4_LABEL)).insert(db.Text(net, db.Trans(db.Point(x, y))))
                 continue
-            xs = sorted(x for c in chans for x in spans[(c, net)])
-            wanted[net] = snap(xs[len(xs) // 2])
-        pair_of = {}
-        for left, right in self._pairs:
-            if left in wanted and right in wanted:
-                pair_of[left] = pair_of[right] = (left, right)
-        taken = []
-
-        def free(net, x):
-            return all(abs(x - other_x) >= (QUIET_PITCH if self._clash(net, other) else TRUNK_PITCH)
-                       for other, other_x in taken)
-
-        def choices(net, step):
-            """Placements to try at a distance `step` from the wanted one, best first."""
-            left, right = pair_of.get(net, (net, None))
-            if right is None:
-                outward = 1 if wanted[net] >= centre else -1
-                return [{net: wanted[net] + outward * step}, {net: wanted[net] - outward * step}]
-            if left == right:
-                return [{net: centre + step}, {net: centre - step}]
-            distance = max(snap((abs(wanted[left] - centre) + abs(wanted[right] - centre)) // 2), TRUNK_PITCH // 2)
-            return [{left: centre - d, right: centre + d} for d in (distance + step, distance - step)
-                    if d >= TRUNK_PITCH // 2]
-
-        placed = {}
-        for net in sorted(wanted, key=lambda n: (abs(wanted[n] - centre), wanted[n])):
-            if net in placed:
-                continue
-            for step in range(0, width, 100):
-                found = next((c for c in choices(net, step) if all(free(n, x) for n, x in c.items())), None)
-                if found:
-                    break
-            else:
-                raise ValueError(f"no free trunk position for {net}")
-            for name, x in found.items():
-                taken.append((name, x))
-                placed[name] = x
-        return placed
-
-    def _order_or_shift(self, channel, placed_rows):
-        """Track order of a channel; shifts the row above it sideways while stubs cross in a cycle."""
-        error = None
-        for step in range(0, 12):
-            offset = (step + 1) // 2 * 250 * (1 if step % 2 else -1)
-            if channel < len(placed_rows):
-                for item in placed_rows[channel]:
-                    item.x += offset
-            try:
-                return self._channel_order(channel, placed_rows)
-            except ValueError as cycle:
-                error = cycle
-            if channel < len(placed_rows):
-                for item in placed_rows[channel]:
-                    item.x -= offset
-        raise error
-
-    def _track_key(self, net):
-        """Sort key that lays the pairs out as a palindrome.
-
-        The left nets come first in the order of the pairs, then the nets of no
-        pair, then the right nets in reverse order, so that a net that runs the
-        width of the cell has the mirror image of its partner's neighbours. The
-        first pair ends up at the edges of the channel.
-        """
-        for index, (left, right) in enumerate(self._pairs):
-            if left == right:
-                continue
-            if net == left:
-                return (0, index, "")
-            if net == right:
-                return (2, -index, "")
-        return (1, 0, net)
+            found = [t for t in tracks if t.net == net]
+            if not found:
+                raise ValueError(f"port {net} has no track to carry its label")
+            track = min(found, key=lambda t: (t.channel, t.y))
+            self.cell.shapes(self.layer(METAL3_LABEL)).insert(db.Text(net, db.Trans(db.Point(track.left, track.y))))
 
     @staticmethod
     def _bounds(region):
         box = region.bbox()
         return box.left, box.bottom, box.right, box.top
-
-    def _pin_columns(self, index, placed_rows, up):
-        if index < 0 or index >= len(placed_rows):
-            return []
-        return [(pin.net, pin.x) for item in placed_rows[index] for pin in self._world_pins(item) if pin.up == up]
-
-    def _channel_order(self, channel, placed_rows):
-        """Track order of a channel, bottom first.
-
-        A stub rising from the row below ends on its track and one falling from
-        the row above ends on its own, so where two such stubs of different nets
-        share a column the rising net must take the lower track. Nets free to go
-        anywhere are sorted by _track_key.
-        """
-        rising = self._pin_columns(channel - 1, placed_rows, True)
-        falling = self._pin_columns(channel, placed_rows, False)
-        nets = sorted({n for n, _ in rising} | {n for n, _ in falling})
-        below = {net: set() for net in nets}
-        for net_low, x_low in rising:
-            for net_high, x_high in falling:
-                if net_low != net_high and abs(x_low - x_high) < STUB_CONFLICT:
-                    below[net_high].add(net_low)
-        order = []
-        remaining = dict(below)
-        while remaining:
-            ready = sorted((n for n, deps in remaining.items() if not (deps & set(remaining))), key=self._track_key)
-            if not ready:
-                raise ValueError(f"channel {channel}: stubs of {sorted(remaining)} cross in a cycle")
-            order += ready
-            for n in ready:
-                del remaining[n]
-        return order

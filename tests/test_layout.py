@@ -1,81 +1,240 @@
-"""The row router's separation of sensitive and noisy nets."""
+"""Track assignment and row placement."""
 
+import klayout.db as db
 import pytest
 
-from proxel import layout as lay
-from proxel import pdk
+from proxel import place, route
+from proxel.route import Pin, Router
 
 
-@pytest.fixture
-def builder():
-    b = lay.Builder(pdk.new_layout(), 'probe')
-    b._sensitive, b._noisy = {'OP', 'ON'}, {'Q1', 'STROBE'}
-    return b
+def router(pins, ranges=((0, 20000),), width=20000, **options):
+    return Router(pins, ranges, width, **options)
 
 
-def test_gap_between_sensitive_and_noisy_tracks(builder):
-    assert builder._separate(['ON', 'OP', 'Q1', 'GND']) == ['ON', 'OP', None, 'Q1', 'GND']
+def level(tracks, net, channel=0):
+    return next(t.y for t in tracks if t.net == net and t.channel == channel)
 
 
-def test_gap_with_noisy_track_below(builder):
-    assert builder._separate(['STROBE', 'OP', 'ON']) == ['STROBE', None, 'OP', 'ON']
+# tracks
+
+@pytest.mark.parametrize('first, second', [('OP', 'Q1'), ('Q1', 'OP')])
+def test_sensitive_track_keeps_an_empty_track_from_a_noisy_one(first, second):
+    # both nets want the same level over the same columns; either may be placed first
+    pins = [Pin(first, 5000, 10000, 0), Pin(first, 9000, 10000, 0),
+            Pin(second, 6000, 10000, 0), Pin(second, 8000, 10000, 0)]
+    tracks, _, _, _ = router(pins, sensitive={'OP'}, noisy={'Q1'}).route()
+    assert abs(level(tracks, 'OP') - level(tracks, 'Q1')) >= route.QUIET_TRACKS * route.TRACK_PITCH
 
 
-def test_no_gap_between_quiet_neighbours(builder):
-    assert builder._separate(['ON', 'OP', 'GND', 'Q1', 'STROBE']) == ['ON', 'OP', 'GND', 'Q1', 'STROBE']
+def test_quiet_tracks_keep_the_plain_pitch():
+    pins = [Pin('OP', 5000, 10000, 0), Pin('OP', 9000, 10000, 0),
+            Pin('GND', 6000, 10000, 0), Pin('GND', 8000, 10000, 0)]
+    tracks, _, _, _ = router(pins, sensitive={'OP'}, noisy={'Q1'}).route()
+    distance = abs(level(tracks, 'OP') - level(tracks, 'GND'))
+    assert route.TRACK_PITCH <= distance < route.QUIET_TRACKS * route.TRACK_PITCH
 
 
-def spans_for(nets):
-    return {(channel, net): [x] for net, x in nets.items() for channel in (0, 1)}
+def two_nets_in_a_row(gap):
+    """A's track ends at 4000 and B's begins `gap` further on, both wanting level 10000."""
+    return [Pin('A', 1000, 10000, 0), Pin('A', 4000, 10000, 0),
+            Pin('B', 4000 + gap, 10000, 0), Pin('B', 8000 + gap, 10000, 0)]
 
 
-@pytest.mark.parametrize('sensitive_x, noisy_x', [(10000, 10500), (10500, 10000)])
-def test_trunks_of_sensitive_and_noisy_nets_keep_apart(builder, sensitive_x, noisy_x):
-    # the net nearer the centre is placed first; both orders are tried
-    spans = spans_for({'OP': sensitive_x, 'Q1': noisy_x})
-    placed = builder._trunks(spans, {'OP': [0, 1], 'Q1': [0, 1]}, width=20000)
-    assert abs(placed['OP'] - placed['Q1']) >= lay.QUIET_PITCH
+def test_tracks_a_gap_apart_share_a_level():
+    tracks, _, _, _ = router(two_nets_in_a_row(route.TRACK_GAP)).route()
+    assert level(tracks, 'A') == level(tracks, 'B')
 
 
-def test_trunks_of_quiet_nets_keep_the_plain_pitch(builder):
-    spans = spans_for({'OP': 10000, 'GND': 10100})
-    placed = builder._trunks(spans, {'OP': [0, 1], 'GND': [0, 1]}, width=20000)
-    assert lay.TRUNK_PITCH <= abs(placed['OP'] - placed['GND']) < lay.QUIET_PITCH
+def test_tracks_just_closer_than_the_gap_take_two_levels():
+    tracks, _, _, _ = router(two_nets_in_a_row(route.TRACK_GAP - route.GRID)).route()
+    assert abs(level(tracks, 'A') - level(tracks, 'B')) >= route.TRACK_PITCH
+
+
+def test_mirrored_pair_with_apart_spans_shares_a_level():
+    pins = [Pin('ON', 2000, 10000, 0), Pin('ON', 5000, 10400, 0),
+            Pin('OP', 15000, 10400, 0), Pin('OP', 18000, 10000, 0)]
+    tracks, _, _, _ = router(pins, pairs=[('ON', 'OP')]).route()
+    assert level(tracks, 'ON') == level(tracks, 'OP')
+
+
+def crossed_pair(shift=0):
+    """Q1 and Q2 cross the centre of a 20 um block as mirror images; Q2 moves by `shift`."""
+    return [Pin('Q1', 6000, 10000, 0), Pin('Q1', 12000, 10000, 0),
+            Pin('Q2', 8000 + shift, 10000, 0), Pin('Q2', 14000 + shift, 10000, 0),
+            Pin('GND', 1000, 2000, 0), Pin('GND', 19000, 2000, 0), Pin('GND', 10000, 19000, 1)]
+
+
+TWO = ((0, 20000), (18000, 20000))
+
+
+def test_crossed_pair_takes_neighbouring_levels_between_shields():
+    tracks, _, _, _ = router(crossed_pair(), TWO, pairs=[('Q1', 'Q2')], shielded=[('Q1', 'Q2')]).route()
+    low, high = sorted((level(tracks, 'Q1'), level(tracks, 'Q2')))
+    assert high - low == route.TRACK_PITCH
+    shields = sorted(t.y for t in tracks if t.net == 'GND' and t.channel == 0 and t.y != 2000)
+    assert shields == [low - route.TRACK_PITCH, high + route.TRACK_PITCH]
+
+
+def test_crossed_pair_without_shields_keeps_its_outer_levels_free():
+    tracks, _, _, _ = router(crossed_pair(), TWO, pairs=[('Q1', 'Q2')]).route()
+    low, high = sorted((level(tracks, 'Q1'), level(tracks, 'Q2')))
+    others = [t.y for t in tracks if t.net not in ('Q1', 'Q2') and t.channel == 0]
+    assert all(abs(y - low) > route.TRACK_PITCH and abs(y - high) > route.TRACK_PITCH for y in others)
+
+
+def test_pair_that_is_no_mirror_image_gets_no_shields():
+    # Q2 lies one grid step off the mirror image of Q1, so the pair is placed net by net
+    tracks, _, _, _ = router(crossed_pair(shift=2 * route.GRID), TWO, pairs=[('Q1', 'Q2')],
+                             shielded=[('Q1', 'Q2')]).route()
+    assert [t.y for t in tracks if t.net == 'GND' and t.channel == 0] == [2000]
+
+
+# stubs
+
+def crossing(distance):
+    """Net A's pin lies below B's pin in a column `distance` to the side; A must reach a level above B."""
+    return [Pin('A', 5000, 2000, 0), Pin('A', 9000, 9000, 0), Pin('B', 5000 + distance, 5000, 0),
+            Pin('B', 1000 + distance, 5000, 0)]
+
+
+def stub_of(stubs, net, x):
+    return next(s for s in stubs if s.net == net and s.left == s.right == x)
+
+
+def test_stub_passes_a_pin_one_pitch_to_the_side():
+    tracks, stubs, _, _ = router(crossing(route.STUB_PITCH), ranges=((8000, 9000),)).route()
+    stub = stub_of(stubs, 'A', 5000)
+    assert stub.bottom < 5000 < stub.top
+
+
+def test_stub_never_passes_a_pin_just_inside_the_pitch():
+    with pytest.raises(route.RouteError) as raised:
+        router(crossing(route.STUB_PITCH - route.GRID), ranges=((8000, 9000),)).route()
+    assert raised.value.channel == 0
+
+
+def stacked(gap):
+    """A's stub rises to a level at 3000 in the column where B's pin lies `gap` above the stub's end."""
+    top = 3000 + route.PAD
+    return [Pin('A', 5000, 1000, 0), Pin('B', 5000, top + gap + route.PAD, 1)]
+
+
+def test_stub_ends_the_spacing_below_another_pin():
+    tracks, _, _, _ = router(stacked(route.STUB_SPACE), ranges=((3000, 3000), (9000, 9000))).route()
+    assert level(tracks, 'A') == 3000
+
+
+def test_stub_never_ends_just_inside_the_spacing():
+    with pytest.raises(route.RouteError):
+        router(stacked(route.STUB_SPACE - route.GRID), ranges=((3000, 3000), (9000, 9000))).route()
+
+
+@pytest.mark.parametrize('pin_y', [3000, 3000 + route.MIN_STUB])
+def test_short_stub_is_stretched_to_the_minimum_length(pin_y):
+    bottom, top = route.stub_extent(pin_y, 3000 + route.MIN_STUB)
+    assert top - bottom >= route.MIN_STUB
+
+
+def test_stubs_of_one_net_closer_than_a_pitch_share_a_via_and_a_bridge():
+    pins = [Pin('A', 5000, 2000, 0), Pin('A', 5350, 8000, 0)]
+    _, stubs, vias, _ = router(pins).route()
+    bridges = [s for s in stubs if isinstance(s, route.Bridge)]
+    assert len(vias) == 1
+    assert len(bridges) == 1 and (bridges[0].left, bridges[0].right) == (5000, 5350)
+
+
+def test_no_level_left_is_an_error_naming_the_channel():
+    pins = [Pin('A', 5000, 2000, 1), Pin('B', 5000, 2000, 1)]
+    with pytest.raises(route.RouteError) as raised:
+        router(pins, ranges=((0, 20000), (2000, 2000))).route()
+    assert raised.value.channel == 1
+
+
+# trunks
+
+def in_two_channels(nets):
+    return [Pin(net, x, 1000 + 5000 * channel, channel) for net, x in nets.items() for channel in (0, 1)]
+
+
+RANGES = ((0, 3000), (5000, 8000))
+
+
+@pytest.mark.parametrize('sensitive_x, noisy_x', [(10000, 10600), (10600, 10000)])
+def test_trunks_of_sensitive_and_noisy_nets_keep_apart(sensitive_x, noisy_x):
+    pins = in_two_channels({'OP': sensitive_x, 'Q1': noisy_x})
+    _, _, _, trunks = router(pins, RANGES, sensitive={'OP'}, noisy={'Q1'}).route()
+    assert abs(trunks['OP'][0] - trunks['Q1'][0]) >= route.QUIET_PITCH
+
+
+def test_trunks_of_quiet_nets_keep_the_plain_pitch():
+    # the pins lie just a stub pitch apart, closer than the trunk pitch
+    pins = in_two_channels({'OP': 10000, 'GND': 10000 + route.STUB_PITCH})
+    _, _, _, trunks = router(pins, RANGES, sensitive={'OP'}, noisy={'Q1'}).route()
+    assert route.TRUNK_PITCH <= abs(trunks['OP'][0] - trunks['GND'][0]) < route.QUIET_PITCH
 
 
 @pytest.mark.parametrize('left_x, right_x', [(7000, 12500), (9000, 16000)])
-def test_pair_trunks_mirror_about_the_centre(builder, left_x, right_x):
-    builder._pairs = [('ON', 'OP')]
-    spans = spans_for({'ON': left_x, 'OP': right_x})
-    placed = builder._trunks(spans, {'ON': [0, 1], 'OP': [0, 1]}, width=20000)
-    assert placed['ON'] + placed['OP'] == 20000
-    assert placed['ON'] < placed['OP']
+def test_pair_trunks_mirror_about_the_centre(left_x, right_x):
+    pins = in_two_channels({'ON': left_x, 'OP': right_x})
+    _, _, _, trunks = router(pins, RANGES, pairs=[('ON', 'OP')]).route()
+    assert trunks['ON'][0] + trunks['OP'][0] == 20000
+    assert trunks['ON'][0] < trunks['OP'][0]
 
 
-def test_pair_trunks_step_out_together_round_a_taken_place(builder):
-    # GND sits where OP wants to go, so both nets of the pair move out by the same amount
-    builder._pairs = [('ON', 'OP')]
-    spans = spans_for({'GND': 12000, 'ON': 8000, 'OP': 12000})
-    placed = builder._trunks(spans, {net: [0, 1] for net in ('GND', 'ON', 'OP')}, width=20000)
-    assert placed['ON'] + placed['OP'] == 20000
-    assert abs(placed['OP'] - placed['GND']) >= lay.TRUNK_PITCH
+def test_net_paired_with_itself_lies_on_the_centre_line():
+    pins = in_two_channels({'STROBE': 13000})
+    _, _, _, trunks = router(pins, RANGES, pairs=[('STROBE', 'STROBE')]).route()
+    assert trunks['STROBE'][0] == 10000
 
 
-def test_net_paired_with_itself_lies_on_the_centre_line(builder):
-    builder._pairs = [('STROBE', 'STROBE')]
-    spans = spans_for({'STROBE': 13000})
-    placed = builder._trunks(spans, {'STROBE': [0, 1]}, width=20000)
-    assert placed['STROBE'] == 10000
+def test_trunks_lie_on_the_drawing_grid():
+    pins = in_two_channels({'ON': 7003, 'OP': 12998, 'GND': 10001})
+    _, _, _, trunks = router(pins, RANGES, width=20001, pairs=[('ON', 'OP')]).route()
+    assert all(x % route.GRID == 0 for x, _, _ in trunks.values())
 
 
-def test_trunks_lie_on_the_drawing_grid(builder):
-    builder._pairs = [('ON', 'OP')]
-    spans = spans_for({'ON': 7003, 'OP': 12998, 'GND': 10001})
-    placed = builder._trunks(spans, {net: [0, 1] for net in ('ON', 'OP', 'GND')}, width=20001)
-    assert all(x % lay.GRID == 0 for x in placed.values())
+def test_edge_net_in_one_channel_gets_a_trunk_to_its_edge():
+    pins = [Pin('VB', 4000, 1000, 0), Pin('VB', 6000, 1000, 0)]
+    _, _, _, trunks = router(pins, RANGES, edges={'top': ['VB']}).route()
+    assert trunks['VB'][2] == 8000
 
 
-def test_free_tracks_form_a_palindrome_of_the_pairs(builder):
-    builder._pairs = [('GND', 'VDD'), ('Q1', 'Q2'), ('P1', 'P2')]
-    nets = ['P2', 'VDD', 'LS', 'Q1', 'GND', 'P1', 'Q2']
-    assert sorted(nets, key=builder._track_key) == ['GND', 'Q1', 'P1', 'LS', 'P2', 'Q2', 'VDD']
+# placement
+
+class Item:
+    def __init__(self, width, reach=(0, 1000), kind='nmos'):
+        self.device = type('Device', (), {'kind': kind})()
+        self.body = db.Box(0, reach[0], width, reach[1])
+        self.x, self.baseline = 0, 0
+
+    def bbox(self):
+        return self.body.moved(self.x, 0)
+
+    def reach(self):
+        return self.body.bottom, self.body.top
+
+
+@pytest.mark.parametrize('widths', [(3000, 8000), (8000, 3000)])
+def test_rows_are_centred_on_the_widest(widths):
+    rows = [[Item(widths[0])], [Item(widths[1])]]
+    width = place.centre(rows)
+    assert width == 8000
+    narrow = rows[widths.index(3000)][0]
+    assert narrow.x == (8000 - 3000) // 2
+
+
+@pytest.mark.parametrize('kinds, gap', [(('nmos', 'nmos'), place.DEVICE_GAP), (('pmos', 'nmos'), place.DEVICE_GAP),
+                                        (('nmos', 'pmos'), place.DEVICE_GAP), (('pmos', 'pmos'), 0)])
+def test_devices_of_a_row_keep_the_device_gap_and_pmos_abut(kinds, gap):
+    row = [Item(1000, kind=kinds[0]), Item(2000, kind=kinds[1])]
+    place.line_up(row)
+    assert row[1].x - row[0].bbox().right == gap
+
+
+@pytest.mark.parametrize('reaches', [((-500, 1000), (0, 3000)), ((0, 3000), (-500, 1000))])
+def test_stacked_rows_keep_their_gaps(reaches):
+    rows = [[Item(1000, reaches[0])], [Item(1000, reaches[1])]]
+    extents, height = place.stack(rows, [100, 700, 200])
+    assert extents[0][0] == 100
+    assert extents[1][0] - extents[0][1] == 700
+    assert height == extents[1][1] + 200

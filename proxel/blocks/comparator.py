@@ -5,12 +5,16 @@ from proxel.primitives import matched_pair
 
 PORTS = ["INP", "INN", "VB", "STROBE", "OUT", "VDD", "GND"]
 
+# INP and INN come from the shield tap and VREF below the comparator on Metal3, the rest from above on Metal4;
+# OUTB's trunk also runs to the top, as the mirror image of OUT's, to load Q1 and Q2 alike
+TOP_PORTS = ["STROBE", "VB", "OUT", "VDD", "GND"]
+
 # the preamplifier's outputs sit on about 200 kOhm; a femtofarad from a rail-to-rail node shifts them by millivolts
 SENSITIVE = ["OP", "ON"]
 NOISY = ["STROBE", "LS", "P1", "P2", "Q1", "Q2", "S1", "R1", "OUT", "OUTB", "x1", "x2"]
 
-# left and right nets, whose trunks are mirrored; an unequal load on the two sides is an offset
-# the rails pair with each other because both are ac ground, and STROBE pairs with itself to lie on the centre line
+# left and right nets, placed as mirror images; an unequal load on the two sides is an offset
+# the rails pair for their trunks only, because both are ac ground, and STROBE pairs with itself to lie on the centre line
 PAIRS = [("GND", "VDD"), ("ON", "OP"), ("x2", "x1"), ("S1", "R1"), ("OUTB", "OUT"), ("P1", "P2"), ("Q1", "Q2"),
          ("STROBE", "STROBE")]
 
@@ -37,18 +41,14 @@ def devices(sizes):
 
     # preamplifier, pair in common centroid between the two halves of the tail
     pair = matched_pair.row("M", "nmos", {"d": "OP", "g": "INP", "s": "TAIL"}, {"d": "ON", "g": "INN", "s": "TAIL"},
-                            pre["pair_w"], pre["pair_l"], pre["pair_ng"])
+                            pre["pair_w"], pre["pair_l"], pre["pair_ng"], pre["pair_units"])
     half_w = pre["tail_w"] / 2
     tails = [n(f"MT{k}", "TAIL", "VB", "GND", half_w, pre["tail_l"], pre["tail_ng"]) for k in (1, 2)]
     row_pre = pair[:1] + tails[:1] + pair[1:-1] + tails[1:] + pair[-1:]
 
-    # loads, PMOS held in the linear region by a grounded gate
-    row_load = [
-        lay.tap("TL1", "ntap", "VDD"),
-        p("RN", "ON", "GND", "VDD", pre["load_w"], pre["load_l"]),
-        p("RP", "OP", "GND", "VDD", pre["load_w"], pre["load_l"]),
-        lay.tap("TL2", "ntap", "VDD"),
-    ]
+    # loads, PMOS held in the linear region by a grounded gate, at the ends of the PMOS row
+    load_n = p("RN", "ON", "GND", "VDD", pre["load_w"], pre["load_l"])
+    load_p = p("RP", "OP", "GND", "VDD", pre["load_w"], pre["load_l"])
 
     # latch, output inverters and NOR latch, mirrored about the latch tail
     # the inverters give both latch outputs the same load whatever OUT holds
@@ -70,6 +70,7 @@ def devices(sizes):
     ]
     row_p = [
         lay.tap("TP1", "ntap", "VDD"),
+        load_n,
         p("PC", "x2", "S1", "VDD", sr["p_w"], sr["p_l"]),
         p("PD", "OUTB", "OUT", "x2", sr["p_w"], sr["p_l"]),
         p("IP1", "S1", "Q1", "VDD", sr["inv_p_w"], sr["p_l"]),
@@ -82,18 +83,26 @@ def devices(sizes):
         p("IP2", "R1", "Q2", "VDD", sr["inv_p_w"], sr["p_l"]),
         p("PB", "OUT", "OUTB", "x1", sr["p_w"], sr["p_l"]),
         p("PA", "x1", "R1", "VDD", sr["p_w"], sr["p_l"]),
+        load_p,
         lay.tap("TP2", "ntap", "VDD"),
     ]
-    return [row_pre, row_load, row_n, row_p]
+    return [row_pre, row_n, row_p]
+
+
+# the latch turns a difference in the loads of Q1 and Q2 into offset, several millivolts at the input for each fF
+SHIELDED = [("Q1", "Q2")]
 
 
 def build(layout, sizes, name="comparator"):
     """Returns (cell, spice) for the comparator drawn from `sizes`."""
     rows = devices(sizes)
     builder = lay.Builder(layout, name)
-    for row in rows:
-        builder.row(row, mirror=True)
-    cell = builder.build(labels=PORTS, nwell_rows=(1, 3), sensitive=SENSITIVE, noisy=NOISY, pairs=PAIRS)
+
+    # the preamplifier's gates face the bottom edge, where INP and INN arrive
+    for index, row in enumerate(rows):
+        builder.row(row, mirror=True, flip=index == 0)
+    cell = builder.build(labels=PORTS, nwell_rows=(2,), sensitive=SENSITIVE, noisy=NOISY, pairs=PAIRS,
+                         edges={"top": TOP_PORTS + ["OUTB"]}, shielded=SHIELDED)
     flat = [d for row in rows for d in row]
     spice = lay.subckt(name, PORTS, flat)
     return cell, spice
