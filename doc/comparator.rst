@@ -125,7 +125,7 @@ Latch tail
 
 The latch's input devices see OP and ON, which sit near 2.6 V to 3.2 V. With a strong tail switch the tail node LS falls to ground at the strobe and the input devices integrate with a large overdrive. The latch then refers an unequal load on its internal nodes to its input as the fraction of unequal capacitance times half the overdrive, so wiring that is not mirrored becomes a systematic offset. The first comparator with a 4/0.45 tail had a mean offset of 8.5 mV on one extracted layout, and the four-row cell with a 2/0.5 tail had means of 4.9 mV at ss_hot and 7.5 mV at ff_cold (``signoff sim`` offset, 16 samples, during the design).
 
-The tail switch was 1/1 in the four-row cell. In the compact cell the Q nodes carry their GND shields (see Layout), and with a 1/1 tail the latch no longer decided 20 mV within the 0.9 ns that STROBE is high at ss_hot and 1.2 V: Q1 and Q2 stood at 1.4 V and 2.2 V when STROBE fell, so the NOR latch was not set. A 2/1 tail decided in time but raised the offset to 11.9 mV at ff_cold and 1.2 V (``signoff run``, 40 samples, during the design). The tail is 1/0.7, between the two.
+The tail switch was 1/1 in the four-row cell. In the compact cell the Q nodes carry their GND shields (see Layout), and with a 1/1 tail the latch no longer decided 20 mV within the 0.9 ns that STROBE is high at ss_hot and 1.2 V: Q1 and Q2 stood at 1.4 V and 2.2 V when STROBE fell, so the NOR latch was not set. A 2/1 tail decided in time but raised the offset to 11.9 mV at ff_cold and 1.2 V (``signoff run``, 40 samples, during the design). A 1/0.9 tail gave 8.2 mV there but again left the latch undecided at ss_hot and 1.2 V (``signoff sim``, 40 samples for the offset). The tail is 1/0.7.
 
 Supply current
 --------------
@@ -268,6 +268,8 @@ The router keeps the two halves alike, because an unequal load on the latch node
 - OP and ON never lie within one free level of a net that swings rail to rail, and their trunks keep 2.8 um from such a net's trunk.
 
 During the design the extracted cell was run with the offset bench at tt and 1.2 V without mismatch. With the first version of this router, which placed every net on its own, the mean offset was -7.9 mV. Q2 had 1.9 fF more to VDD than Q1 and Q1 about 1 fF more to OUTB, and removing the capacitors on Q1 and Q2 from the extracted netlist brought the offset to +0.5 mV. The latch's sensitivity is thus about 7 mV at the input for each fF of difference between the loads of Q1 and Q2. Mirrored placement brought the mean to -2.7 mV, and the GND shields to +0.4 mV.
+
+The mean still moves with the routing, because several unequal couplings of opposite sign remain and cancel only in part. On the final cell at ff_cold and 1.2 V without mismatch, removing the extracted capacitors of one group of nets moves the offset from +0.7 mV to -2.7 mV (OP and ON), +3.1 mV (Q1 and Q2), +4.2 mV (STROBE) and -3.9 mV (TAIL); the preamplifier's OP has 4.7 fF to TAIL and ON 2.0 fF, because the two nets are not mirror images in the ABBAABBA row and take different levels. Design runs with other latch sizes, which route differently, had means at ff_cold and 1.2 V of -3.0 mV (cross-coupled NMOS 1/1) and +1.9 mV (input pair 6/1), 40 samples each. Shielding OP and ON like Q1 and Q2, and alternating from channel to channel which net of a crossing pair lies lower, gave +0.9 mV, -1.5 mV and +1.7 mV on the same three latches, failed DRC, and was not kept.
 
 The cell measures 38.8 um by 17.4 um (674 um2), against 1745 um2 for the four-row cell and 2911 um2 for the first comparator. The project's configuration holds it under 1000 um2 with a goal on comparator.area_um2.
 

@@ -107,9 +107,9 @@ class Router:
     take one level there, or two neighbouring levels where their tracks
     overlap, with free levels on their outer sides; for a pair in `shielded`
     these carry tracks of the `shield` net. Every placement stays mirrored,
-    so that the two nets of a pair see the same neighbours. A net
-    named in `edges["top"]` or `edges["bottom"]` gets a trunk that runs to that
-    edge of the block, so that it can be reached from there on Metal4.
+    so that the two nets of a pair see the same neighbours. A net named in
+    `edges["top"]` or `edges["bottom"]` gets a trunk that runs to that edge
+    of the block, so that it can be reached from there on Metal4.
     """
 
     def __init__(self, pins, ranges, width, pairs=(), sensitive=(), noisy=(), edges=None, shielded=(), shield="GND"):

@@ -26,5 +26,5 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | benches/ | ngspice decks that the sign-off runs |
 | design/ | sizes |
 | signoff/ | configuration, locked specification, open items |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table, and the script that draws the layout pictures |
 | tests/ | pytest, with own inputs in tests/cases |
