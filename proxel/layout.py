@@ -23,7 +23,6 @@ METAL4 = (50, 0)
 NWELL = (31, 0)
 THICKGATEOX = (44, 0)
 METAL3_LABEL = (30, 25)
-METAL2_LABEL = (10, 25)
 METAL4_LABEL = (50, 25)
 
 GATE_BAR_LOW = 120
@@ -241,8 +240,6 @@ class Builder:
         self._draw_routes(tracks, stubs, vias, trunks)
         self._draw_wells(rows, nwell_rows)
         self._draw_labels(labels, tracks, trunks, edges or {})
-        self.placed_rows = rows
-        self.tracks = tracks
         return self.cell
 
     def _pins(self, rows):

@@ -1,6 +1,6 @@
 """Placement of device cells in rows."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -34,7 +34,6 @@ class Placed:
     baseline: int = 0
     mirror: bool = False
     flip: bool = False
-    pins: list = field(default_factory=list)
 
     @property
     def rotation(self):

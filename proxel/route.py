@@ -254,35 +254,9 @@ class Router:
             return sum(abs(y - pin.y) for _, pins, _ in items for pin in pins), abs(y - middle)
 
         levels = range(snap(low), high + 1, STEP)
-        if len(wanted) == 2:
-            if not self._settle_pair(channel, wanted, levels, cost, trunk_x):
-                raise RouteError(channel, wanted[0][0])
-        elif not self._settle(channel, wanted, levels, cost):
-            raise RouteError(channel, wanted[0][0])
-
-    def _settle(self, channel, items, levels, cost):
-        """Puts all items on the cheapest level where each of them fits."""
-        for y in sorted(levels, key=lambda level: cost(level, items)):
-            if all(self._fits(net, pins, span, y) for net, pins, span in items):
-                for net, pins, span in items:
-                    self._commit(channel, net, pins, span, y)
-                return True
-        return False
-
-    def _settle_pair(self, channel, items, levels, cost, trunk_x):
-        """Puts a mirrored pair on one level, or where their tracks overlap on two with shields or free levels outside."""
-        (left, left_pins, left_span), (right, right_pins, right_span) = items
-        places = [(left, left_pins, left_span, 0), (right, right_pins, right_span, 0)]
-        outside = []
-        if self._overlap(items):
-            places[1] = (right, right_pins, right_span, TRACK_PITCH)
-            union = (min(left_span[0], right_span[0]), max(left_span[1], right_span[1]))
-            guard = ""
-            if (left, right) in self.shielded and self.shield in trunk_x:
-                guard = self.shield
-                union = (min(union[0], trunk_x[guard]), max(union[1], trunk_x[guard]))
-            outside = [(guard, union, -TRACK_PITCH), (guard, union, 2 * TRACK_PITCH)]
-        for y in sorted(levels, key=lambda level: cost(level, items)):
+        places = [(net, pins, span, 0) for net, pins, span in wanted]
+        outside = self._pair_levels(channel, wanted, places, trunk_x) if len(wanted) == 2 else []
+        for y in sorted(levels, key=lambda level: cost(level, wanted)):
             if not all(self._fits(net, pins, span, y + offset) for net, pins, span, offset in places):
                 continue
             if not all(self._fits(net, [], span, y + offset) for net, span, offset in outside):
@@ -291,8 +265,24 @@ class Router:
                 self._commit(channel, net, pins, span, y + offset)
             for net, span, offset in outside:
                 self.tracks.append(Track(net, channel, y + offset, *span))
-            return True
-        return False
+            return
+        raise RouteError(channel, wanted[0][0])
+
+    def _pair_levels(self, channel, items, places, trunk_x):
+        """Where a mirrored pair's tracks overlap, moves the right net one level up and returns the outer levels.
+
+        The outer levels are free, or carry the shield net for a pair in `shielded`.
+        """
+        if not self._overlap(items):
+            return []
+        (left, _, left_span), (right, right_pins, right_span) = items
+        places[1] = (right, right_pins, right_span, TRACK_PITCH)
+        union = (min(left_span[0], right_span[0]), max(left_span[1], right_span[1]))
+        guard = ""
+        if (left, right) in self.shielded and self.shield in trunk_x:
+            guard = self.shield
+            union = (min(union[0], trunk_x[guard]), max(union[1], trunk_x[guard]))
+        return [(guard, union, -TRACK_PITCH), (guard, union, 2 * TRACK_PITCH)]
 
     @staticmethod
     def _overlap(items):
@@ -320,7 +310,7 @@ class Router:
         return True
 
     def _commit(self, channel, net, pins, span, y):
-        """Draws the track and its stubs; stubs of the net closer than a pitch share one via and a bridge."""
+        """Records the track and its stubs; stubs of the net closer than a pitch share one via and a bridge."""
         self.tracks.append(Track(net, channel, y, *span))
         last = None
         for pin in sorted(pins, key=lambda p: p.x):
