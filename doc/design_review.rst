@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. Rows 12 and 13 come from the comparator's own design runs. Rows 14 to 18 are cases C, E, A, B and D of the review of the floor plan and the corners, made by reading and hand calculation, with case C rerun on the extracted comparator (40 samples) and case E found by measurement. A row whose cover names a block that is not built yet has its item in ``signoff/pending``.
+Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. Rows 12 and 13 come from the comparator's own design runs. Rows 14 to 18 are cases C, E, A, B and D of the review of the floor plan and the corners, made by reading and hand calculation, with case C rerun on the extracted comparator (40 samples) and case E found by measurement. Rows 19 to 21 were found with the lumped front end bench (doc/frontend.rst). A row whose cover names a block that is not built yet has its item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ Each row is a failing case found against the architecture, with its severity, th
      - With a 25 uA tail and no shield switch, the follower returns about 100 fF of shield at 0.2 V/ns, so SHIELD ends PRE 0.4 to 0.7 V short of VDD. The shortfall is shared into the plate and the valley rises by about 0.5 V while the tracking row still passes. From a cold start the first decision does not depend on the finger.
      - high
      - A PMOS switch on PRE_N restores SHIELD together with the plate. PRE is 2.5 ns and EVAL 9.25 ns. The frontend bench starts from power-up and counts the first conversion.
-     - Not built yet. The frontend bench (rows tracking, tracking_mc, decisions, decisions_mc) and its shield error at the end of PRE, with the pixel.
+     - The lumped front end bench (benches/lumped.sp) has the shield switch and prints the shield error at the end of PRE. With a 4/0.45 switch the shield ends PRE within 12 mV of VDD at every corner on the extracted cells. The frontend bench (rows tracking, tracking_mc, decisions, decisions_mc) follows with the pixel.
    * - 2
      - EVAL of 5.75 ns leaves the valley shield 43 to 185 mV from the plate at the strobe, because a 1.8 V swing into about 100 fF at 25 uA takes 6.7 ns.
      - high
      - STROBE rises at 12.0 ns, 8.75 ns after EVAL starts. The tail carries 40 uA while on. Evaluation ends at the STROBE rising edge.
-     - Not built yet. Rows tracking and rv_diff at the STROBE edge, with the pixel.
+     - The lumped front end bench takes tracking and the ridge-valley difference at the STROBE edge. Its tracking is 28 to 46 mV with the comparator on the shield (row 19). Rows tracking and rv_diff follow with the pixel.
    * - 3
      - A StrongARM pair large enough for the offset row draws 40 to 100 fC from its gates at the strobe. SHIELD drops 0.4 to 0.6 V, a lightly loaded VREF drops more, and a valley reads as a ridge.
      - high
@@ -41,12 +41,12 @@ Each row is a failing case found against the architecture, with its severity, th
      - The power budget counted the shield recharge beside the tail, though a 5-transistor buffer draws exactly its tail on average. Gating the tail off in PRE without a shield switch leaves the shield floating, and rv_diff falls to about 130 mV over successive conversions.
      - medium
      - The budget is 46.6 uA. The tail is gated only together with the shield switch.
-     - Not built yet. Rows pixel_current and rv_diff, with the pixel.
+     - The lumped front end bench gates the tail together with the shield switch. The front end draws 29.3 to 31.0 uA per pixel, its gated tail plus the plates' recharge, and the ridge-valley difference is at least 610 mV over four conversions from power-up. Rows pixel_current and rv_diff follow with the pixel.
    * - 7
      - At ss_hot with Cs of 15 fF the valley is 1.19 to 1.33 V, at the buffer's floor and the comparator's common-mode edge. An NS island inside the shield couples about 1 fF to SHIELD, lowers the valley by 120 mV more and puts the peer equation 7% off.
      - medium
      - Cs is chosen at ss_hot with the lowest extracted Cp. Cs lies outside the shield footprint or is ringed by grounded TopMetal1. The peer carries every extracted term.
-     - The comparator's common-mode range from 1.2 V is covered by rows offset_3sigma and resolve at vcm 1.2 V. The valley level and the peer equation test follow with the plate stack and the pixel.
+     - The comparator's common-mode range from 1.2 V is covered by rows offset_3sigma and resolve at vcm 1.2 V. tests/test_peer.py holds the sympy peer with the Cns term against an ideal-follower network within 1%. The lumped front end bench prints the valley level (1.74 V at ss_hot with the design point's Cs of 12 fF). Cs is chosen with the pixel's extracted Cp.
    * - 8
      - A 42 um shield covers 70.6% of the pixel, and a TopMetal1 fence strip raises it over the 70% maximum. A 40 um plate with one 20 um slit passes Slt.c but has 3.5% slit area, under the 6% of Slt.i. Both show only on a finished tile.
      - medium
@@ -102,3 +102,18 @@ Each row is a failing case found against the architecture, with its severity, th
      - medium
      - Each pixel has a closed ring of whole via stacks just inside its box, with the strips running to the edge, so that abutted pixels form a double fence with the openings at the same offsets.
      - Not built yet. DRC of pixel and pixel_2x2 and the structure check, with the via_fence, pixel and structure rows in signoff/pending.
+   * - 19
+     - The comparator's preamplifier pair (16/2 a side) sits on SHIELD and about doubles the shield's load. In the lumped bench on the schematic at ss_hot the valley shield slews at about 0.22 V/ns, an effective 180 fF for the 40 uA tail, and tracking at the strobe is 28 to 46 mV on the extracted cells, over the 30 mV row before mismatch. A design run of the bench without the comparator gave 6.7 to 9.7 mV.
+     - high
+     - None yet. The pixel must lower the shield's capacitance to ground (the slitted Metal5 plate), raise the tail current within pixel_current, or shrink the preamplifier pair within the offset row.
+     - Not met yet. Rows tracking and tracking_mc, with the pixel, in signoff/pending.
+   * - 20
+     - A valley shield crosses VREF only about 3.7 ns before the strobe at tt. Until then the preamplifier is driven hard the other way, and its outputs recover through the PMOS loads (about 200 kOhm) with a time constant of about 4 ns. The extracted comparator in the lumped bench reads the valley as a ridge in every conversion at tt and ss_hot. On the schematic one valley of four is misread at tt (the first conversion after power-up) and one at ss_hot (the second).
+     - high
+     - None yet. The pixel must let the preamplifier recover before the strobe, for example by equalising OP and ON during EVAL, by a faster shield, or by lower load resistance.
+     - Not met yet. Rows decisions and decisions_mc, with the pixel, in signoff/pending. The lumped bench prints its wrong decisions.
+   * - 21
+     - The buffer's tail is gated at its source. When the switch closes at the start of EVAL the tail draws its channel charge from VB. With a 32/2 tail and no capacitance on VB a design run of the lumped bench lost half the tail current at ff_cold, and tracking reached 83 mV.
+     - medium
+     - The tail is eight 2/1 units of current_mirror, a quarter of the gate area of a 2 um long tail, and the benches hold 1 pF on VB for the column's bias line. VB still moves by 22 to 24 mV in each EVAL.
+     - The lumped bench's VB swing in EVAL. The column's bias line is sized with the tile.

@@ -101,7 +101,7 @@ def test_lumped_figure_agrees_with_its_waveform(lumped, name):
 
 def test_lumped_sign_follows_the_fingers(lumped):
     swapped, figures, _ = lumped
-    # the first decision after power-up can go either way (doc/frontend.rst); every later one is wrong
+    # the preamplifier's slow recovery misreads some valleys (doc/frontend.rst), so not every swapped decision fails
     if swapped:
         assert figures['rv_diff_mv'] < 0 and figures['errors'] >= 2 * (CONVERSIONS - 1)
     else:

@@ -5,9 +5,6 @@ from proxel import layout as lay
 PORTS_5T = ["IN", "OUT", "VB", "TAIL_SOURCE", "VDD", "GND"]
 PORTS_6T = ["IN", "OUT", "VBP", "TAIL_SOURCE", "VDD", "GND"]
 
-# left and right nets of the pair, placed as mirror images
-PAIRS = [("MIR", "OUT"), ("IN", "OUT"), ("GND", "VDD")]
-
 
 def devices_5t(sizes):
     """NMOS pair, PMOS mirror and NMOS tail; the gating switch on TAIL_SOURCE lies outside the cell."""

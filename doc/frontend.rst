@@ -1,0 +1,199 @@
+Front end
+=========
+
+The pixel senses a finger by charge sharing. In PRE the sensor plate (PLATE) and the shield under it (SHIELD) are pulled to VDD and the sampling node NS to ground. In EVAL a transmission gate joins PLATE and NS, and the 5-transistor buffer drives SHIELD to follow PLATE, so that the plate-to-shield capacitance Cps carries no charge and drops out of the result. The shared voltage is
+
+    V = VDD (Cf + Cp - Cns) / (Cf + Cp + Cs)
+
+where Cf is the finger, Cp the plate capacitance that is not bootstrapped, Cs the sampling capacitor and Cns any coupling from NS to SHIELD. With Cns = 0 the ridge-valley difference is the equation of "Design of a Fingerprint Authentication Sensor with 128x144 pixel array" (section II) with Cp1 = Cp and Cp2 = Cs. The comparator reads SHIELD against VREF at the rising edge of STROBE.
+
+This page covers the cells that drive the shield and bias it (buffer5t, buffer6t, current_mirror) and two benches on lumped pixel loads. The pixel layout, its extracted plate stack and the specification's frontend bench come later, so every figure here uses the capacitances of the design point.
+
+Cells
+-----
+
+All devices are hv devices of the kit. The schematics are written to ``cells/`` and the layouts to ``build/gds/`` by ``make``, from ``design/sizes.toml`` through ``proxel/blocks/buffers.py`` and ``proxel/primitives/current_mirror.py``.
+
+buffer5t
+^^^^^^^^
+
+An NMOS input pair (M1, M2) with a PMOS mirror load (M3, M4) and an NMOS tail (M5) whose gate is VB. The output is tied to the gate of M2, so the cell is a unity-gain follower. The cell holds exactly these five devices. The tail's source is a port, because the pixel gates the tail with an NMOS switch to ground that is on in EVAL only.
+
+buffer6t
+^^^^^^^^
+
+The reference design's older unity-gain buffer (its Fig. 3): a PMOS input pair (M1, M2), an NMOS mirror (M3, M4), a PMOS tail (M5) and the source follower M6. The figure did not survive the conversion of the reference, so the circuit is read from its text. M6 is a PMOS follower from the mirror output X to OUT with its drain on ground, which pulls OUT down fast when the input falls, while the pair itself is cut off for inputs within about a threshold of VDD. Pair, mirror and tail take the sizes of buffer5t role for role, as the reference design did for its comparison. The tail is gated by a PMOS switch from VDD.
+
+current_mirror
+^^^^^^^^^^^^^^
+
+NMOS units of 2/1, diode and output units in the order D O O D between two dummies. A reference current into VB (5 uA a unit) sets the gate voltage that the buffer tail (eight units, 40 uA) and the comparator's preamplifier tail (4/2 in two halves, about 5 uA) share. The tail and the mirror are made of the same unit, so that their ratio holds over the corners. In a design run the comparator's 2/2 halves on the same VB carried 4.8 to 5.4 uA over the three corners. The unit is 1 um long rather than 2 um because the gated tail draws its channel charge from VB at the start of every EVAL, and a longer tail draws four times as much (see Front end on lumped loads).
+
+Ports
+^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 62
+
+   * - Port
+     - Cells
+     - Function
+   * - IN
+     - buffer5t, buffer6t
+     - Input, the plate
+   * - OUT
+     - buffer5t, buffer6t
+     - Output, the shield
+   * - VB
+     - buffer5t, current_mirror
+     - Tail gate bias; the diode side of current_mirror
+   * - VBP
+     - buffer6t
+     - PMOS tail gate bias
+   * - TAIL_SOURCE
+     - buffer5t, buffer6t
+     - Source of the tail, switched to GND (buffer5t) or VDD (buffer6t) during EVAL
+   * - OUT
+     - current_mirror
+     - Output current
+   * - VDD, GND
+     - all
+     - Supply and ground; GND is also the substrate
+
+Devices
+^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Device
+     - Size (W/L in um)
+     - Note
+   * - M1, M2
+     - 8/1, two fingers
+     - NMOS in buffer5t, PMOS in buffer6t
+   * - M3, M4
+     - 4/1
+     - PMOS in buffer5t, NMOS in buffer6t
+   * - M5
+     - 16/1, eight fingers
+     - Eight units of the current mirror
+   * - M6
+     - 4/1
+     - buffer6t only
+   * - Mirror unit
+     - 2/1
+     - Two diode and two output units
+
+Layout
+^^^^^^
+
+Each cell is drawn in rows by the same placer and router as the comparator (doc/comparator.rst). buffer5t has the tail in a row of its own below the pair and the mirror above. ``signoff run signoff/pixel.toml`` at commit a9ce5e2 passed DRC, LVS and pex on all three cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Cell
+     - Area (um2)
+   * - buffer5t
+     - 223.1
+   * - buffer6t
+     - 296.0
+   * - current_mirror
+     - 54.2
+
+Buffer comparison
+-----------------
+
+``benches/compare.sp`` puts both buffers on equal lumped pixel loads: finger 43 fF (ridge) or 0.1 fF (valley), Cp 5 fF plus the switches' own capacitance, Cps 22 fF, 80 fF from the shield to ground and Cs 12 fF. Each pixel has the plate, shield and NS switches and its buffer's gated tail. The bias comes from current_mirror with 10 uA into its diode side, and its output sets VBP in a PMOS diode of two tail units, so both tails carry 40 uA. VB and VBP each carry 1 pF for the column's bias line. The bench runs four conversions from power-up and prints the shield's ridge-valley difference at the fourth STROBE edge (49.5 ns). The rows new_buffer_rv and old_buffer_rv print it and gate nothing.
+
+.. list-table:: Ridge-valley difference at the comparator input (mV), ``signoff run signoff/pixel.toml`` at commit a9ce5e2, extracted buffers
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Buffer
+     - tt
+     - ss_hot
+     - ff_cold
+   * - buffer6t (old)
+     - 530
+     - 366
+     - 723
+   * - buffer5t (new)
+     - 884
+     - 831
+     - 928
+   * - Reference design, old to new (section II, 3.3 V typical, 0.35 um process)
+     - 430 to 550
+     -
+     -
+
+The reference design found a 28% gain with the new buffer. Here it is 67% at tt and 127% at ss_hot. In these loads buffer6t lags both fingers. At the fourth strobe at tt (schematic) its ridge shield is 130 mV and its valley shield 280 mV above the plate. The PMOS pair's sources sit near VDD, so for a plate within about a threshold of VDD the pair barely conducts, and M6, whose N-well is on VDD, conducts weakly against its body effect. The shield switch also fights M6 in PRE, and the shield ends PRE 13 to 30 mV below VDD. buffer5t's NMOS pair conducts with its inputs at VDD and follows both fingers.
+
+Front end on lumped loads
+-------------------------
+
+``benches/lumped.sp`` is the development bench of the front end. It has the loads of the compare bench and, for each of a ridge and a valley pixel, the switches (plate PMOS 1/0.45, shield PMOS 4/0.45, NS reset NMOS 0.5/0.45, a transmission gate of 0.5/0.45 devices, tail switch NMOS 4/0.45), buffer5t and the comparator with INP on SHIELD. VREF is 0.665 VDD, between the ridge and valley levels. The phases follow the architecture: PRE from 0.5 to 3.0 ns, EVAL from 3.25 to 12.5 ns and STROBE rising at 12.0 ns. The bench starts from power-up and counts all four conversions. It is not a row of the sign-off; it runs with ``signoff sim signoff/pixel.toml lumped --corner C``.
+
+.. list-table:: Lumped front end, ``signoff sim`` at commit a9ce5e2 (extracted cells, schematic in parentheses)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Ridge-valley difference, least of four (mV)
+     - 801 (826)
+     - 610 (650)
+     - 878 (905)
+   * - Tracking at the strobe, worst (mV)
+     - 34.1 (34.2)
+     - 46.0 (43.2)
+     - 28.0 (26.3)
+   * - Shield below VDD at the end of PRE (mV)
+     - -0.2 (0.2)
+     - 12.0 (9.0)
+     - -0.5 (0.2)
+   * - Valley level, least (V)
+     - 1.80 (1.76)
+     - 1.74 (1.69)
+     - 1.89 (1.84)
+   * - Shield dip in the strobe (mV)
+     - 43 (49)
+     - 32 (40)
+     - 51 (50)
+   * - VB swing in EVAL (mV)
+     - 23 (22)
+     - 24 (22)
+     - 23 (21)
+   * - Front end current, per pixel (uA)
+     - 30.0 (29.8)
+     - 29.3 (29.1)
+     - 31.0 (30.8)
+   * - Comparator current, per pixel (uA)
+     - 22.1 (15.0)
+     - 18.3 (14.4)
+     - 26.3 (15.7)
+   * - Wrong decisions of eight
+     - 4 (1)
+     - 4 (1)
+     - 1 (0)
+
+The front end draws its gated tail, 40 uA for 9.25 ns of 12.5 ns, plus about 0.4 uA to recharge the plates, and the shield's recharge through its switch returns the charge that the tail took from it. tests/test_frontend_benches.py compares the figure with that estimate and measures every figure again from the waveform.
+
+The valley lies well above 1.3 V because Cs is still the design point's 12 fF, while the switches and the buffer's input add about 9 fF to the 5 fF of Cp. The ridge-valley difference leaves ample room above 350 mV at every corner.
+
+Three results stand against the pixel's rows, and the pixel must resolve them (doc/design_review.rst, rows 19 to 21):
+
+- Tracking is 28 to 46 mV, over the 30 mV of the tracking row before mismatch. The comparator's preamplifier pair (16/2 a side) sits on SHIELD and about doubles its load. On the schematic at ss_hot the valley shield slews at about 0.22 V/ns, an effective 180 fF for the 40 uA tail, and is still settling at the strobe. A design run of the same bench without the comparator gave 6.7 to 9.7 mV.
+- The valley is read as a ridge on the extracted comparator at tt and ss_hot in every conversion. A valley shield crosses VREF only about 3.7 ns before the strobe at tt. Until then the preamplifier is driven hard the other way, and its outputs recover through the PMOS loads (about 200 kOhm) with a time constant of about 4 ns. At the tt strobe ON was still 70 mV above OP. The schematic, with less capacitance on OP and ON, misses one valley of four at tt (the first conversion after power-up) and one at ss_hot (the second).
+- VB moves by 22 to 24 mV in each EVAL, because the gated tail draws its channel charge from VB when its source switch closes. With a 32/2 tail and no capacitance on VB, a design run lost half the tail current at ff_cold. The bench holds 1 pF on VB for the column's bias line.
+
+Peer
+----
+
+``proxel/peer.py`` holds the shared voltage above in sympy, with the coupling term Cns, and the ridge-valley difference taken from it. tests/test_peer.py simulates the same lumped network with ideal switches and an ideal follower (tests/cases/peer_ideal.sp) and requires agreement within 1%. At Cp 12 fF, Cs 12 fF, Cps 22 fF, 80 fF to ground and Cns 0.15 fF at tt both give a ridge of 2.7016 V, a valley of 1.6363 V and a difference of 1.0653 V. Exchanging Cp and Cs (8 fF and 14 fF) lowers the difference from 1.3945 V to 0.8032 V in both, and a Cns of 1 fF lowers the valley by 116.4 mV in both. The test also checks that the sympy difference equals the reference design's equation when Cns and the valley finger are zero, and that a missing, garbled or zero capacitance is refused with its name.
