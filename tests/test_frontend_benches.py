@@ -101,11 +101,13 @@ def test_lumped_figure_agrees_with_its_waveform(lumped, name):
 
 def test_lumped_sign_follows_the_fingers(lumped):
     swapped, figures, _ = lumped
-    # the preamplifier's slow recovery misreads some valleys (doc/frontend.rst), so not every swapped decision fails
-    if swapped:
-        assert figures['rv_diff_mv'] < 0 and figures['errors'] >= 2 * (CONVERSIONS - 1)
-    else:
-        assert figures['rv_diff_mv'] > 0
+    assert (figures['rv_diff_mv'] < 0) == swapped
+
+
+def test_lumped_decides_every_conversion(lumped):
+    # with the fingers swapped every decision is wrong, the first after power-up included
+    swapped, figures, _ = lumped
+    assert figures['errors'] == (2 * CONVERSIONS if swapped else 0)
 
 
 def test_front_end_current_is_its_gated_tail(lumped):
