@@ -40,11 +40,10 @@ XPD vbp vbp vdd vdd sg13_hv_pmos w=4u l=1u ng=2
 Vmirror vbp mirror_out 0
 Cvbp vbp vdd {cbias}
 
-* phases of one 12.5 ns conversion
-Vpre pre_n 0 PULSE({vdd} 0 0.5n 50p 50p 2.45n 12.5n)
-Vrst rst 0 PULSE(0 {vdd} 0.5n 50p 50p 2.45n 12.5n)
-Vshare share 0 PULSE(0 {vdd} 3.25n 50p 50p 9.2n 12.5n)
-Vshare_n share_n 0 PULSE({vdd} 0 3.25n 50p 50p 9.2n 12.5n)
+.include "$ROOT/benches/phases.sp"
+.csparam t_period={t_period}
+.csparam t_sample={t_sample}
+.csparam t_eval={t_eval}
 
 Xnew_ridge plate_nr shield_nr vb pre_n rst share share_n vdd 0 new_pixel cf={cf_ridge}
 Xnew_valley plate_nv shield_nv vb pre_n rst share share_n vdd 0 new_pixel cf={cf_valley}
@@ -52,13 +51,15 @@ Xold_ridge plate_or shield_or vbp pre_n rst share share_n vdd 0 old_pixel cf={cf
 Xold_valley plate_ov shield_ov vbp pre_n rst share share_n vdd 0 old_pixel cf={cf_valley}
 
 .control
-tran 10p 50n
+let at = 3 * t_period + t_sample
+let t_stop = 4 * t_period + t_eval
+tran 10p $&t_stop
 
-* the fourth conversion, once the bias has settled from power-up; STROBE would rise at 49.5 ns
-meas tran new_ridge find v(shield_nr) at=49.5n
-meas tran new_valley find v(shield_nv) at=49.5n
-meas tran old_ridge find v(shield_or) at=49.5n
-meas tran old_valley find v(shield_ov) at=49.5n
+* the fourth sampling instant, once the bias has settled from power-up
+meas tran new_ridge find v(shield_nr) at=$&at
+meas tran new_valley find v(shield_nv) at=$&at
+meas tran old_ridge find v(shield_or) at=$&at
+meas tran old_valley find v(shield_ov) at=$&at
 let rv_diff_new_mv = 1000 * (new_ridge - new_valley)
 let rv_diff_old_mv = 1000 * (old_ridge - old_valley)
 print rv_diff_new_mv rv_diff_old_mv

@@ -20,7 +20,7 @@ XTN PLATE SHARE NS GND sg13_hv_nmos w=0.5u l=0.45u
 XTP PLATE SHARE_N NS VDD sg13_hv_pmos w=0.5u l=0.45u
 XG TAIL_SOURCE SHARE GND GND sg13_hv_nmos w=4u l=0.45u
 XB PLATE SHIELD VB TAIL_SOURCE VDD GND buffer5t
-XC SHIELD VREF VB STROBE OUT VDDC GND comparator
+XC SHIELD VREF VB SHARE SHARE_N STROBE OUT VDDC GND comparator
 .ends
 
 * supplies: the front ends, the comparators and the bias each have their own source
@@ -33,20 +33,25 @@ XM vb mirror_out 0 current_mirror
 Rmirror vbias mirror_out 10k
 Vref vref 0 PWL(0 0 1n {vref_ratio*vdd})
 
-* phases of one 12.5 ns conversion
-Vpre pre_n 0 PULSE({vdd} 0 0.5n 50p 50p 2.45n 12.5n)
-Vrst rst 0 PULSE(0 {vdd} 0.5n 50p 50p 2.45n 12.5n)
-Vshare share 0 PULSE(0 {vdd} 3.25n 50p 50p 9.2n 12.5n)
-Vshare_n share_n 0 PULSE({vdd} 0 3.25n 50p 50p 9.2n 12.5n)
-Vstrobe strobe 0 PULSE(0 {vdd} 11.95n 100p 100p 0.9n 12.5n)
+.include "$ROOT/benches/phases.sp"
+.csparam t_period={t_period}
+.csparam t_sample={t_sample}
+.csparam t_pre_end={t_pre_end}
+.csparam t_edge={t_edge}
+.csparam t_eval={t_eval}
+.csparam t_strobe_end={t_strobe_end}
+.csparam conversions=4
 
 Xridge plate_r shield_r vb vref pre_n rst share share_n strobe out_r vdd vddc 0 lumped_pixel cf={cf_ridge}
 Xvalley plate_v shield_v vb vref pre_n rst share share_n strobe out_v vdd vddc 0 lumped_pixel cf={cf_valley}
 
 .control
-tran 10p 52n
+let t_stop = conversions * t_period + t_eval
+tran 10p $&t_stop
 
-* every conversion from power-up counts; figures are taken at the STROBE edge
+* every conversion from power-up counts; the shields are taken at the sampling instant, and OUT once the
+* next period's strobe has decided. The shield's level in PRE is read as PRE_N starts to rise, before the
+* switch's gate edge couples into it.
 let supply = v(vdd)[length(v(vdd)) - 1]
 let rv_min = 10
 let track_max = 0
@@ -54,10 +59,10 @@ let pre_max = -10
 let valley_min = 10
 let errors = 0
 let k = 0
-while k < 4
-  let at = k * 12.5n + 12n
-  let pre_end = k * 12.5n + 3n
-  let read = k * 12.5n + 14n
+while k lt conversions
+  let at = k * t_period + t_sample
+  let pre_end = k * t_period + t_pre_end - t_edge / 2
+  let read = (k + 1) * t_period + t_strobe_end
   meas tran ridge find v(shield_r) at=$&at
   meas tran valley find v(shield_v) at=$&at
   meas tran plate_ridge find v(plate_r) at=$&at
@@ -93,26 +98,26 @@ while k < 4
   let k = k + 1
 end
 
-* the shield's dip while the latch decides, last conversion
-meas tran dip_before find v(shield_r) at=49.5n
-meas tran dip_low min v(shield_r) from=49.5n to=50.5n
 * VB during the last conversion's evaluation
-meas tran vb_high max v(vb) from=40.75n to=50n
-meas tran vb_low min v(vb) from=40.75n to=50n
+let eval_start = (conversions - 1) * t_period + t_eval
+let eval_end = (conversions - 1) * t_period + t_sample
+meas tran vb_high max v(vb) from=$&eval_start to=$&eval_end
+meas tran vb_low min v(vb) from=$&eval_start to=$&eval_end
 * currents over the last two conversions, per pixel
-meas tran ifront avg i(vdd) from=25n to=50n
-meas tran icomp avg i(vddc) from=25n to=50n
+let window_start = (conversions - 2) * t_period
+let window_end = conversions * t_period
+meas tran ifront avg i(vdd) from=$&window_start to=$&window_end
+meas tran icomp avg i(vddc) from=$&window_start to=$&window_end
 
 let rv_diff_mv = 1000 * rv_min
 let track_mv = 1000 * track_max
 let shield_pre_mv = 1000 * pre_max
 let valley_v = valley_min
-let shield_dip_mv = 1000 * (dip_before - dip_low)
 let vb_dip_mv = 1000 * (vb_high - vb_low)
 let ifront_ua = -1e6 * ifront / 2
 let icomp_ua = -1e6 * icomp / 2
 let ipix_ua = ifront_ua + icomp_ua
-print rv_diff_mv track_mv shield_pre_mv valley_v shield_dip_mv vb_dip_mv ifront_ua icomp_ua ipix_ua errors
+print rv_diff_mv track_mv shield_pre_mv valley_v vb_dip_mv ifront_ua icomp_ua ipix_ua errors
 .endc
 
 .end

@@ -1,39 +1,38 @@
-comparator input offset by bisection on the differential input
+comparator input offset by bisection over conversions, each with its own auto-zero
 
-* supply and bias
+.include "$ROOT/benches/phases.sp"
+
+* supply and bias; the diode is one unit of the pixel's current mirror
 Vdd vdd 0 {vdd}
 Ibias vdd vb 5u
-XMB vb vb 0 0 sg13_hv_nmos w=4u l=2u ng=2
+XMB vb vb 0 0 sg13_hv_nmos w=2u l=1u
 
-* inputs and strobe
+* INP moves as a shield does: at VDD through PRE, down to its level during EVAL, and back to VDD in the
+* next PRE while the comparator holds its sample; INN stays at its level
+.include "$ROOT/benches/shield.sp"
+Vhalfp inp shield 0
 Vcm cm 0 {vcm}
-Vhalfp inp cm 0
 Vhalfn cm inn 0
-Vstrobe strobe 0 PULSE(0 {vdd} 50p 100p 100p 6n 20n)
 
-X1 inp inn vb strobe out vdd 0 comparator
+X1 inp inn vb share share_n strobe out vdd 0 comparator
 
-* OUT starts low, so that the search finds the input that turns it high.
-* The SR latch loads the latch outputs unequally, so the trip point depends on the previous decision.
-.ic v(out)=0
-* a guess near the supply spares the operating point a gmin stepping at every step
-.nodeset all={vdd}
+* the first strobe, before any auto-zero, sets OUT at random; the conversion's own decision is read as the
+* next EVAL starts, after the second strobe has ended and the SR latch holds it
+.csparam t_stop={t_period + t_eval}
 
 .control
-* alter rather than alterparam and reset: a reset parses the kit's models again, about 45 ms a step
-set low = -0.04
-set high = 0.04
+set low = -0.02
+set high = 0.02
 set raised = 0
 set lowered = 0
 
-* eleven steps leave a 0.04 mV interval; time steps of 2, 10 and 20 ps gave the same interval
-* near the trip point the weak latch tail needs more than 3 ns at ss_hot; a 3 ns window read 0.07 mV high
-repeat 11
+* ten steps leave a 0.04 mV interval
+repeat 10
   let trial = ($low + $high) / 2
   let half = trial / 2
   alter vhalfp dc = $&half
   alter vhalfn dc = $&half
-  tran 10p 6n
+  tran 50p $&t_stop
   let last = length(v(out)) - 1
   if v(out)[last] > v(vdd)[last] / 2
     set high = "$&trial"
@@ -49,7 +48,7 @@ if $raised and $lowered
   let offset_mv = 1000 * ($low + $high) / 2
   print offset_mv
 else
-  echo "offset: OUT does not change between -40 and +40 mV"
+  echo "offset: OUT does not change between -20 and +20 mV"
 end
 .endc
 

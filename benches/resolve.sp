@@ -1,40 +1,53 @@
-comparator decision time for a small differential input after the opposite decision
+comparator decision time for a small held input after the opposite decision
 
-* supply and bias; the bias branch stands in for the pixel's current mirror
+.include "$ROOT/benches/phases.sp"
+
+* supply and bias; the diode is one unit of the pixel's current mirror
 Vdd vdd 0 {vdd}
 Ibias vdd vb 5u
-XMB vb vb 0 0 sg13_hv_nmos w=4u l=2u ng=2
+XMB vb vb 0 0 sg13_hv_nmos w=2u l=1u
 
-* STROBE at the pixel's 40 MHz: high, evaluating, for 12.4 ns from 1 ns and from 26 ns
-Vstrobe strobe 0 PULSE(0 {vdd} 1n 100p 100p 12.4n 25n)
-
-* the input is -vdiff for the first strobe and +vdiff for the second; it turns as the first strobe falls,
-* which leaves the preamplifier the 12.4 ns of reset to follow it
+* INP moves as a shield does and INN stays at the common mode, -vdiff apart in the first conversion and
+* +vdiff in the second; the sign turns as the first PRE starts, after CA's plate has left INP
+.include "$ROOT/benches/shield.sp"
+.param t_turn={t_period + t_pre}
+Vhalfp inp shield PWL(0 {-vdiff/2} {t_turn - t_edge/2} {-vdiff/2} {t_turn + t_edge/2} {vdiff/2})
 Vcm cm 0 {vcm}
-Vhalfp inp cm PWL(0 {-vdiff/2} 13.6n {-vdiff/2} 13.7n {vdiff/2})
-Vhalfn cm inn PWL(0 {-vdiff/2} 13.6n {-vdiff/2} 13.7n {vdiff/2})
-* the sign of the input, read by the control script
-Vsign sign 0 {vdiff}
+Vhalfn cm inn PWL(0 {-vdiff/2} {t_turn - t_edge/2} {-vdiff/2} {t_turn + t_edge/2} {vdiff/2})
 
-X1 inp inn vb strobe out vdd 0 comparator
+X1 inp inn vb share share_n strobe out vdd 0 comparator
 
-* the NOR latch starts in the state the second strobe will set, so that the first strobe has to turn it;
-* from the operating point alone OUT sits near half VDD, and its settling during the first strobe
-* couples into the latch through the wiring and can outweigh a 5 mV input
-.ic v(out)={vdiff > 0 ? vdd : 0}
+* the second conversion is sampled one period after the first and decided in the strobe that follows;
+* the run ends as the next EVAL starts, and the SR latch holds OUT from the strobe's end
+.csparam sign={vdiff}
+.csparam t_second={t_period + t_sample}
+.csparam t_stop={t_period + t_sample + t_eval}
 
 .control
-tran 10p 39n
+tran 20p $&t_stop
 let half = v(vdd)[0] / 2
-* a positive input turns OUT high and a negative one low; only the right edge after the second strobe is timed,
-* so a wrong or missing decision leaves resolve_t undefined and the run gives no value
-if v(sign)[0] > 0
-  meas tran resolve_t trig v(strobe) val=$&half rise=2 targ v(out) val=$&half rise=1 td=25n
+let last = length(v(out)) - 1
+meas tran before find v(out) at=$&t_second
+let after = v(out)[last]
+
+* OUT must hold the first decision at the second sampling instant and the second one at the end; the last
+* crossing is timed, so that a decision that turns back and forth counts until it stays
+if sign gt 0
+  let right = before lt half and after gt half
 else
-  meas tran resolve_t trig v(strobe) val=$&half rise=2 targ v(out) val=$&half fall=1 td=25n
+  let right = before gt half and after lt half
 end
-let resolve_ns = resolve_t * 1e9
-print resolve_ns
+if right
+  if sign gt 0
+    meas tran resolve_t trig v(share) val=$&half fall=2 targ v(out) val=$&half rise=last
+  else
+    meas tran resolve_t trig v(share) val=$&half fall=2 targ v(out) val=$&half fall=last
+  end
+  let resolve_ns = 1e9 * resolve_t
+  print resolve_ns
+else
+  echo "resolve: OUT does not turn from the first decision to the second, no time is given"
+end
 .endc
 
 .end

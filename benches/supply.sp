@@ -1,46 +1,49 @@
 comparator supply current at 40 MHz with an input that changes sign every conversion
 
+.include "$ROOT/benches/phases.sp"
+
 * the bias branch has its own source, so that only the comparator's current is measured
 Vbias vbias 0 {vdd}
 Ibias vbias vb 5u
-XMB vb vb 0 0 sg13_hv_nmos w=4u l=2u ng=2
+XMB vb vb 0 0 sg13_hv_nmos w=2u l=1u
 Vdd vdd 0 {vdd}
 
-* STROBE as in the pixel: rises at 12.0 ns and falls 0.5 ns into the next period
-Vstrobe strobe 0 PULSE(0 {vdd} 11.95n 100p 100p 0.9n 12.5n)
-
-* +vdiff in even conversions and -vdiff in odd ones; the input turns 1 ns into each period, after the reset
+* INP moves as a shield does and INN stays at the common mode, v_in apart: INP above INN in even conversions
+* and below it in odd ones; the sign turns as each PRE starts, after CA's plate has left INP
+.include "$ROOT/benches/shield.sp"
+.param v_in=10m
+Vhalfp inp shield PULSE({-v_in/2} {v_in/2} {t_pre - t_edge/2} {t_edge} {t_edge} {t_period - t_edge} {2*t_period})
 Vcm cm 0 {vcm}
-Vhalfp inp cm PULSE({-vdiff/2} {vdiff/2} 1n 100p 100p 12.4n 25n)
-Vhalfn cm inn PULSE({-vdiff/2} {vdiff/2} 1n 100p 100p 12.4n 25n)
+Vhalfn cm inn PULSE({-v_in/2} {v_in/2} {t_pre - t_edge/2} {t_edge} {t_edge} {t_period - t_edge} {2*t_period})
 
-X1 inp inn vb strobe out vdd 0 comparator
+X1 inp inn vb share share_n strobe out vdd 0 comparator
 
-* the operating point may leave the NOR latch at its balance point; it starts low, the opposite of the first decision
-.ic v(out)=0
+* conversion k is sampled at the end of period k and decided in the strobe of period k + 1
+.csparam t_period={t_period}
+.csparam t_read={t_eval}
+.csparam conversions=5
 
 .control
-tran 10p 105n
+let t_stop = (conversions + 1) * t_period
+tran 20p $&t_stop
 
-* OUT 5 ns after each strobe: high after an even conversion, low after an odd one
+* OUT as the next EVAL starts, once the strobe has ended: high after an even conversion, low after an odd one
 let half = v(vdd)[0] / 2
 let wrong = 0
-let expect = 1
 let k = 0
-while k < 8
-  let at = k * 12.5n + 17n
+while k lt conversions
+  let at = (k + 1) * t_period + t_read
   meas tran level find v(out) at=$&at
-  let high = level gt half
-  if high ne expect
+  if (level gt half) ne (k % 2 eq 0)
     let wrong = wrong + 1
   end
-  let expect = 1 - expect
   let k = k + 1
 end
 
 * the last four periods hold two decisions of each sign
-if wrong = 0
-  meas tran iavg avg i(vdd) from=50n to=100n
+if wrong eq 0
+  let from = (conversions - 3) * t_period
+  meas tran iavg avg i(vdd) from=$&from to=$&t_stop
   let icomp_ua = -1e6 * iavg
   print icomp_ua
 else

@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The pixel's comparator is a static preamplifier followed by a StrongARM latch and a NOR latch. The preamplifier is an NMOS pair with a tail current source from VB and PMOS loads whose gates are grounded, so that they work as resistors in the linear region. It keeps the latch's switched gate charge off the inputs and divides the latch's own offset by its gain. The latch samples the preamplifier outputs OP and ON at the rising edge of STROBE. Two inverters on the latch outputs drive the NOR latch, which holds OUT while STROBE is low. All devices are hv devices of the kit (sg13_hv_nmos, sg13_hv_pmos), so the cell runs from the 3.3 V supply and accepts an input common mode slightly above VDD.
+The pixel's comparator is an auto-zeroed sampling comparator. Two NMOS-input preamplifier stages are zeroed during EVAL, each with its outputs joined to its own inputs, and the second stage takes the first stage's output through the coupling capacitors CCA and CCB, so that the first stage's offset is held on them. The input is sampled on CA and CB by their bottom plates when SHARE falls, at the end of EVAL, and the decision is made in the next PRE: a StrongARM latch evaluates on STROBE and drives a NOR latch through two inverters, which holds OUT until the next strobe. Every device is an hv device of the kit (sg13_hv_nmos, sg13_hv_pmos) and the four capacitors are cap_cmim.
 
 The schematic is written to ``cells/comparator.spice`` and the layout to ``build/gds/comparator.gds`` by ``make``, both from ``design/sizes.toml`` through ``proxel/blocks/comparator.py``.
 
@@ -17,337 +17,363 @@ Ports
      - Function
    * - INP
      - input
-     - Non-inverting input
+     - Non-inverting input, the shield in the pixel. It follows the shield through EVAL and is sampled when SHARE falls.
    * - INN
      - input
-     - Inverting input
+     - Inverting input, VREF in the pixel. It holds CB's plate at every time and CA's plate after the sampling instant.
    * - VB
      - input
-     - Gate bias of the preamplifier tail. The benches drive it from a 5 uA diode of the tail's size (4 um by 2 um), which sets a 5 uA tail.
+     - Gate bias of both preamplifier tails. The benches drive it from a 5 uA diode of one current mirror unit (2/1).
+   * - SHARE, SHARE_N
+     - input
+     - High and low during EVAL. SHARE_N gates the auto-zero switches, and both feed the local drivers of the bottom-plate switches.
    * - STROBE
      - input
-     - High evaluates, low resets the latch (its internal nodes are precharged to VDD)
+     - High evaluates the StrongARM latch, low resets it (its nodes are precharged to VDD).
    * - OUT
      - output
-     - High when INP was above INN at the last rising edge of STROBE, held while STROBE is low
-   * - VDD
+     - High when INP was above INN at the last sampling instant, valid from the end of the strobe until the next one.
+   * - VDD, GND
      - supply
-     - 3.135 V to 3.465 V
-   * - GND
-     - supply
-     - Ground and substrate
+     - 3.135 V to 3.465 V, and ground and substrate.
+
+Phases
+------
+
+``benches/phases.sp`` gives the phases of the pixel at 40 MHz, and every bench includes it. Times are the 50% points within the 12.5 ns period, with 50 ps edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Phase
+     - High
+     - In the comparator
+   * - PRE
+     - 0.5 to 3.0 ns
+     - The shield returns to VDD. CA's plate is on INN and the stages hold the sampled difference.
+   * - STROBE
+     - 2.0 to 3.15 ns
+     - The latch decides the conversion sampled at the end of the previous period, 2.0 ns after the sampling instant, and the NOR latch takes the decision.
+   * - SHARE
+     - 3.25 to 12.5 ns
+     - EVAL. The auto-zero switches are closed, CA's plate follows INP and CB's plate sits on INN. SHARE falling is the sampling instant.
+
+At the sampling instant SHARE_N opens the auto-zero switches first. One inverter later on each side, SD and SDN move the bottom plates: CA's plate leaves INP for INN and CB's plate moves from INN to INN through an identical pair of switches, so that both plates carry the same switch charge. The difference INP - INN then appears on GA1 - GB1 as alpha (INN - INP) with alpha = CA / (CA + C at GA1), and both stages amplify it until the strobe.
+
+Circuit
+-------
+
+::
+
+   INP --SA1--+                       AZ1A (SHARE_N)        AZ2A (SHARE_N)
+   INN --SA2--+-TA--||CA--GA1--+--[M1A  M1B]--DA1--||CCA--GA2--[M2A  M2B]--DA2--LI2 (latch)
+                               |   stage 1, tail                stage 2, tail
+   INN --SB1--+                |   MT1 from VB                  MT2 from VB
+   INN --SB2--+-TB--||CB--GB1--+--   ...   ---DB1--||CCB--GB2--   ...   ---DB2--LI1 (latch)
+
+   loads of each stage: PD diode-connected PMOS, PX cross-coupled PMOS
+   latch: LI1/LI2 inputs, LN1/LN2 and LP1/LP2 cross-coupled, LR1 to LR4 reset, LTa/LTb tail on STROBE
+   output: IN1/IP1 (Q1 to S1), IN2/IP2 (Q2 to R1), NOR latch NA to ND and PA to PD (OUT, OUTB)
+   drivers on each side s: Z_s = not SHARE_N, ZN_s = not SHARE, SD_s = not ZN_s, SDN_s = not Z_s
+
+DB2 rises above DA2 when INP was above INN at the sampling instant, so Q1 falls, S1 rises and OUT goes high.
+
+Each side has its own four drivers, so that every net that switches just after the sampling instant has a mirror image on the other side carrying the same edge. With one pair of drivers, SD on side A and SDN on side B, the extracted cell coupled 16 aF from SD into GA1 and 12 aF from SDN into GB1, and the two opposite edges gave several millivolts of mean offset. The auto-zero switches are PMOS alone: the auto-zero level lies 0.8 V to 1.2 V below VDD at every corner, where an NMOS switch with its gate at VDD hardly conducts. The auto-zero level (DA2, DB2) at each corner is in ``doc/comparator_gain.rst``.
 
 Devices
 -------
 
+Lengths and widths in um. Each pair is two units a side of two fingers each, A B in the left half and their mirror images in the right half of the row.
+
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 30 20 50
 
    * - Device
-     - Size (W/L in um)
-     - Note
-   * - Preamplifier pair
-     - 16/2 each side, as four 4/2 devices
-     - Common centroid ABBAABBA with dummies, drawn by ``matched_pair``
-   * - Preamplifier tail
-     - 4/2, in two halves of 2/2
-     - The halves flank the pair
-   * - Loads
-     - PMOS 0.5/6.5, gate on GND
-     - About 200 kOhm at tt in the linear region
-   * - Latch input pair
-     - 4/1, two fingers of 2/1
-     - Gates on OP and ON
-   * - Latch tail switch
-     - 1/0.7
-     - Deliberately weak (see below)
-   * - Latch cross-coupled NMOS and PMOS
-     - 1/0.5
-     -
-   * - Latch reset PMOS
-     - 0.5/0.4
-     - Four devices, on P1, P2, Q1 and Q2
-   * - Inverters
-     - NMOS 0.5/0.45, PMOS 1/0.4
-     -
-   * - NOR latch
-     - NMOS 0.5/0.45, PMOS 0.5/0.4
-     -
-
-Preamplifier loads
-------------------
-
-The specification's extreme corners pair hot with rhigh bcs (ss_hot) and cold with rhigh wcs (ff_cold). A resistor-loaded preamplifier then has its lowest gain exactly where its pair's transconductance per current is lowest. With the first comparator's rhigh loads the gain at ss_hot fell from 7.5 to 5.5 (an AC run of its schematic during the design), and the offset row read 9.86 mV at ss_hot and 1.2 V (``signoff run`` on 2026-12-22 after the lock was copied, 40 samples), 0.14 mV inside the limit.
-
-A PMOS device with its gate on GND and its source on VDD conducts in the linear region, and its resistance rises with its threshold and falls with its mobility. Slow and hot raises it, fast and cold lowers it, so it moves against the pair's gm/I and the gain varies by 1.6 over the corners where the rhigh loads varied by 2.7. The loads also take 3.25 um2 each where the 16 rhigh segments took about 670 um2 with their spacing. Their drop at ss_hot is the largest, 0.52 V, and the pair keeps 0.45 V between its drains and its tail at a common mode of 3.3 V.
-
-The gain is 5.6 to 9.2 over the corners and common modes. The table below is the DC gain of the schematic with the latch in reset.
-
-.. include:: comparator_gain.rst
-
-The preamplifier's time constant follows from an AC run during the design, on a schematic with the same preamplifier and latch input pair: 2.8 ns at ff_cold, 3.8 ns at tt and 5.7 ns at ss_hot at a common mode of 1.2 V. The first comparator had 3.6 ns to 7.2 ns.
-
-Offset budget
--------------
-
-The specification limits the mean offset plus and minus three standard deviations to 10 mV at common modes of 1.2 V, 2.25 V and 3.3 V. The kit's mismatch laws as given in the architecture are 7 mV um of threshold voltage for the hv NMOS (4.5 mV um for the hv PMOS) and 0.5 % um of current factor for the hv NMOS (0.4 % um for the hv PMOS).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Term
-     - Hand calculation
-     - Standard deviation at the input
-   * - Pair threshold
-     - 7 mV um / sqrt(32 um2) = 1.24 mV a side, times sqrt 2
-     - 1.75 mV
-   * - Pair current factor
-     - 0.088 % a side, times sqrt 2, times I/gm of about 45 mV
-     - 0.06 mV
-   * - Loads
-     - 0.22 % of current factor and 2.5 mV / 2.3 V of threshold over overdrive a load, times sqrt 2, times 45 mV
-     - 0.16 mV
-   * - Latch input pair
-     - 7 mV um / sqrt(4 um2) times sqrt 2 = 4.9 mV, divided by the lowest gain, 5.6 at ff_cold
-     - 0.88 mV
-   * - Total
-     - root sum of squares, without the cross-coupled pairs
-     - 1.97 mV
-
-Monte Carlo runs give more than this. During the design, the offset of one schematic fell from 2.46 mV to 2.17 mV (40 samples, tt) when its 0.3/7 loads were replaced by 1/23 loads of the same ratio, so the loads' share is larger than the laws above give. A run of the four-row cell's schematic with its 1/1 latch tail (``signoff sim signoff/pixel.toml offset --schematic --samples 40 --at vcm=1.2``) gave 2.59 mV at ss_hot and 3.11 mV at ff_cold, with means within 0.04 mV of zero, and its extracted cell gave 2.0 mV to 2.5 mV. Its wiring slowed the latch, which then integrated the preamplifier's output for longer before it regenerated, so the latch's share fell. The compact cell gives 1.9 mV to 3.0 mV (see the results).
-
-The aim was a worst mean plus 3 sigma of 7 mV or less with a mean under 1 mV. The mean is within 0.6 mV of zero at every point, and the worst figure is 9.45 mV at ff_cold and 1.2 V, so the aim is not reached.
-
-Latch tail
-----------
-
-The latch's input devices see OP and ON, which sit near 2.6 V to 3.2 V. With a strong tail switch the tail node LS falls to ground at the strobe and the input devices integrate with a large overdrive. The latch then refers an unequal load on its internal nodes to its input as the fraction of unequal capacitance times half the overdrive, so wiring that is not mirrored becomes a systematic offset. The first comparator with a 4/0.45 tail had a mean offset of 8.5 mV on one extracted layout, and the four-row cell with a 2/0.5 tail had means of 4.9 mV at ss_hot and 7.5 mV at ff_cold (``signoff sim`` offset, 16 samples, during the design).
-
-The tail switch was 1/1 in the four-row cell. In the compact cell the Q nodes carry their GND shields (see Layout), and with a 1/1 tail the latch no longer decided 20 mV within the 0.9 ns that STROBE is high at ss_hot and 1.2 V: Q1 and Q2 stood at 1.4 V and 2.2 V when STROBE fell, so the NOR latch was not set. A 2/1 tail decided in time but raised the offset to 11.9 mV at ff_cold and 1.2 V (``signoff run``, 40 samples, during the design). A 1/0.9 tail gave 8.2 mV there but again left the latch undecided at ss_hot and 1.2 V (``signoff sim``, 40 samples for the offset). The tail is 1/0.7.
-
-Supply current
---------------
-
-``benches/supply.sp`` runs the comparator for eight conversions at 40 MHz with STROBE as in the pixel: it rises at 12.0 ns and falls 0.5 ns into the next period, when PRE starts. The input changes sign 1 ns into every period, and the bench prints the average current of the comparator's VDD over the last four periods, two decisions of each sign. The bias branch has its own supply. OUT is checked 5 ns after each strobe, and a wrong decision gives no figure.
-
-The input is 20 mV. With 5 mV the extracted latch does not regenerate within the 1 ns that STROBE is high at ss_hot, the NOR latch is not set, and the figure would belong to an unfinished decision. The resolve row allows 12.5 ns for 5 mV, and the resolve bench holds STROBE high for 12.4 ns. The pixel's own inputs differ from VREF by 175 mV or more.
-
-``python -m proxel.characterise supply [NETLIST]`` runs the same bench with each device that draws from VDD placed behind a 0 V source of its group: the preamplifier (the loads), the latch (reset and cross-coupled PMOS) and the output stage (inverters and NOR latch). The figures below are from that command on 2026-12-22, at a common mode of 2.25 V, on the schematic and on the netlist that ``signoff run`` extracted from the layout.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14
-
-   * - Corner
-     - Netlist
-     - Total (uA)
-     - Preamplifier (uA)
-     - Latch (uA)
-     - Output stage (uA)
-   * - tt
-     - schematic
-     - 16.37
-     - 5.11
-     - 8.60
-     - 2.65
-   * - tt
-     - extracted
-     - 24.77
-     - 5.11
-     - 12.03
-     - 7.63
-   * - ss_hot
-     - extracted
-     - 21.72
-     - 5.09
-     - 9.49
-     - 7.14
-   * - ff_cold
-     - extracted
-     - 27.31
-     - 5.14
-     - 13.87
-     - 8.30
-
-The figures above are for the four-row cell. The same command on the compact cell's extracted netlist (on 2026-12-22, from the sign-off run of the commit that adds the compact layout) gives:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14
-
-   * - Corner
-     - Netlist
-     - Total (uA)
-     - Preamplifier (uA)
-     - Latch (uA)
-     - Output stage (uA)
-   * - tt
-     - extracted
-     - 27.59
-     - 5.11
-     - 13.58
-     - 8.89
-   * - ss_hot
-     - extracted
-     - 24.79
-     - 5.09
-     - 10.74
-     - 8.96
-   * - ff_cold
-     - extracted
-     - 30.50
-     - 5.14
-     - 15.69
-     - 9.67
-
-The compact cell draws 2.8 uA to 3.2 uA more than the four-row cell, in the latch and the output stage. Its GND shields add 3 fF to 4 fF from each Q node to GND (extracted netlists of design runs with and without them), and OUT and OUTB still cross the whole NMOS row, because the two halves of the NOR latch sit at its ends. In a design run without the shields the current was about 1 uA lower at every corner, and the mean offset was -6.4 mV at ff_cold. The rest of the difference was not traced.
-
-The first comparator drew 28.7 uA to 36.2 uA on its schematic in the same bench at tt and ff_cold, and at ss_hot it gave wrong decisions even at 20 mV.
-
-Hand estimate at tt on the extracted cell, as C V f at 40 MHz and 3.3 V:
-
-- Preamplifier: the 5 uA tail.
-- Latch, 214 fC a decision: P1 and P2 discharge fully (10 fF of wiring and 7 fF of junctions and overlaps together, 56 fC), the input devices' channels (4.7 fF/um2 of gate oxide over 4 um2 each, with about 1.6 V of overdrive, 60 fC), LS (6 fF over 2 V, 12 fC), the falling Q node (11 fF of wiring and 9 fF of devices, 66 fC) and the dip of the other Q node (about 1 V, 20 fC). This is 8.6 uA.
-- Output stage, 87 fC a decision: one inverter output (9.5 fF, 31 fC), one of OUT and OUTB (14 fF, 46 fC) and one NOR node (10 fC). This is 3.5 uA.
-
-The estimate is 17.1 uA against 24.8 uA measured. The rest is the current that flows through both devices of each inverter and of the NOR latch while the Q nodes fall, and through the cross-coupled pair before it regenerates. ``tests/test_supply.py`` checks the split a second way: the switched part, taken as twice the difference between runs at 40 MHz and 20 MHz, agrees with the latch and output groups within 20 %, and the groups add up to the total within 1 %.
-
-The comparator's own row, comparator_current, bounds the figure at 10 uA at every corner, and it is not met: the worst figure was 27.5 uA at ff_cold and 3.3 V on the four-row cell and is 30.7 uA on the compact cell. The row is a stretch row, because the locked list of open items has no row under which it could stand. The extraction adds half again to the schematic's figure. The Q nodes carry 11 fF of wiring each, and so do OUT and OUTB, which run the width of the cell in the mirrored rows. The slower Q edges also lengthen the time in which both devices of each inverter conduct.
-
-What was tried to bring the current down, each with the reason it was left:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Change
-     - Current
-     - Why it was not kept
-   * - Latch at near minimum size (input 2/0.5, cross-coupled pairs 0.5/0.45 and 0.5/0.4, tail 0.5/1), a NAND latch on Q1 and Q2 without inverters, preamplifier tail 3 uA
-     - 7.5 uA to 9.2 uA on the schematic
-     - Offset mean plus 3 sigma of 11.1 mV at tt and 13.9 mV at ff_cold on the schematic (16 samples)
-   * - The same latch with a 4/1 input pair and a 5 uA preamplifier, laid out
-     - 13.1 uA at tt on the extracted cell from OUT high
-     - Offset 12.7 mV at ff_cold in ``signoff run`` (40 samples). OUT couples 2.5 fF into Q1 and OUTB 1.2 fF into Q2, so the NAND latch loads the two latch nodes unequally, and for 5 mV the latch did not regenerate within the strobe.
-   * - Latch tail 2/0.5 on the laid-out cell with inverters and NOR latch
-     - no figure
-     - Mean offset 4.9 mV at ss_hot and 7.5 mV at ff_cold, and every decision of 5 mV the same way
-   * - Preamplifier tail 2 uA with 0.5/16 loads
-     - 10.7 uA on the schematic with a NAND latch
-     - Time constant 9 ns to 17 ns. The preamplifier did not follow a change of sign within a period, and the first decision after power-up was wrong.
-   * - Input pair on the Q nodes, no cross-coupled NMOS
-     - 21 uA to 38 uA on the schematic
-     - After the decision the high side conducts through its PMOS and its input device until the strobe falls. A weaker tail cut this, but then the latch did not decide within the strobe.
-   * - NOR latch in two short rows of its own above the latch, so that OUT and OUTB stay short
-     - 23.2 uA at tt and 26.0 uA at ff_cold on the extracted cell, 1.4 uA less
-     - The routing of every channel changed, and the mean offset moved to 2.3 mV at ss_hot and 4.0 mV at ff_cold, with 11.3 mV at ff_cold (40 samples)
-   * - No reset switches on P1 and P2
-     - 0.3 uA less of 10.2 uA on the schematic
-     - P1 and P2 still charge to about 2.4 V through the cross-coupled NMOS, and the saving did not justify a latch whose internal nodes start below VDD
-
-Most of the latch's share is set by the input pair's channel charge and by the P nodes, both of which grow with the input pair that the offset row needs. The preamplifier's 5 uA sets its time constant for a given gain and load capacitance, and 2 uA was too slow.
+     - W / L
+     - Role
+   * - M1A, M1B
+     - 4 / 0.5 a side
+     - First stage pair
+   * - MT1a, MT1b
+     - 2.4 / 1 each
+     - First stage tail, 12 uA from the 5 uA, 2/1 bias unit
+   * - PD1, PX1
+     - 0.5 / 0.5, 0.4 / 0.5
+     - First stage diode and cross-coupled loads
+   * - M2A, M2B
+     - 4 / 0.5 a side
+     - Second stage pair
+   * - MT2a, MT2b
+     - 2.4 / 1 each
+     - Second stage tail, 12 uA
+   * - PD2, PX2
+     - 0.5 / 1, 0.4 / 1
+     - Second stage loads
+   * - CA, CB
+     - 2.4 by 2.4 cmim
+     - Sampling capacitors, about 9 fF
+   * - CCA, CCB
+     - 2.0 by 2.0 cmim
+     - Coupling capacitors, about 6 fF
+   * - AZ1A to AZ2B
+     - 0.5 / 0.4 PMOS
+     - Auto-zero switches
+   * - SA1, SA2, SB1, SB2
+     - 0.5 / 0.45 NMOS, 0.8 / 0.4 PMOS
+     - Bottom-plate transmission gates
+   * - DZ, DY, DS, DT
+     - 0.5 / 0.45 NMOS, 1.0 / 0.4 PMOS
+     - Drivers of the bottom-plate switches, four a side
+   * - LI1, LI2
+     - 2 / 0.5
+     - Latch inputs
+   * - LN, LP
+     - 1 / 0.5, 1 / 0.4
+     - Latch cross-coupled pairs
+   * - LR1 to LR4
+     - 0.3 / 0.4
+     - Latch reset
+   * - LTa, LTb
+     - 1 / 0.5 each
+     - Latch tail on STROBE
+   * - IN, IP
+     - 0.6 / 0.45, 1.2 / 0.4
+     - Inverters between the latch and the NOR latch
+   * - NA to ND, PA to PD
+     - 1.2 / 0.45, 2.4 / 0.4
+     - NOR latch
 
 Layout
 ------
 
 .. figure:: comparator_layout.png
 
-   The comparator as built, drawn by ``doc/layout_picture.py`` from ``build/gds/comparator.gds``. INP and INN enter at the bottom, the other ports at the top.
+   The comparator (``build/gds/comparator.gds``), 21.6 um by 35.2 um, 760.9 um2, drawn by ``doc/layout_picture.py`` from the built GDS.
 
-The cell has three rows. The preamplifier lies at the bottom with its gates facing down, so that INP and INN reach it on Metal3 tracks along the bottom edge. The pair is four 4/2 units a side in ABBAABBA order between dummies, with the two halves of the tail at the ends of the row. Above it lies the NMOS row of the latch, the inverters and the NOR latch, and at the top the PMOS row, with the two loads at its ends. Every row is mirrored about the centre of the cell, with the left half on the Q1 side (ON) and the right half on the Q2 side (OP). STROBE, VB, OUT, VDD and GND reach the top edge on Metal4 trunks and are labelled there.
+The cell has eight rows, bottom first: the bottom-plate switches and their drivers (NMOS, PMOS), the auto-zero switches, the first pair with its tail halves, the second pair with its tail halves, the loads, and the latch with its output stage (NMOS, PMOS). INP, INN, SHARE and SHARE_N arrive on Metal4 at the bottom edge, and STROBE, VB, OUT, VDD and GND leave at the top. Every row is mirrored about the vertical centre line, side A on the left, and the router places the two nets of each pair (GA1 and GB1, DA1 and DB1, and so on) as mirror images. Where a pair takes two levels, GND tracks lie on both outer sides. SHARE and SHARE_N have their tracks drawn as far on side B as on side A, and STROBE's trunk is on the centre line.
 
-Routing runs over the devices instead of in channels between the rows. Every pin has a Metal2 stub to a Metal3 track of its net, and the tracks of a net in different channels are joined by a Metal4 trunk. The router (``proxel/route.py``) puts each track on the free level nearest its pins, keeping the Metal3 pitch between tracks and the Metal2 spacing between stubs in neighbouring columns. Tracks therefore lie over the preamplifier and the latch's input devices wherever their stubs find free columns. A channel whose nets do not fit grows by one track pitch and the cell is routed again. Placement (``proxel/place.py``), routing and drawing (``proxel/layout.py``) are separate modules for reuse in the pixel. Two PMOS devices in a row abut, so that their pSD merges, and the block draws one thick-oxide region and one N-well over the PMOS row.
+CA and CB lie over the auto-zero switches and the first pair with their sensitive side down: GA1 and GB1 on the Metal5 bottom plates, ringed by grounded Metal5 over a grounded Metal4 plate, and TA and TB on the TopMetal1 top plates, which reach islands in the switches' channel. CCA and CCB lie over the loads' channel without a guard, because their Metal5 plates (GA2, GB2) are driven through the first stage and the guard's 4 fF would cut the gain.
 
-The router keeps the two halves alike, because an unequal load on the latch nodes is a systematic offset:
-
-- Where the pins of a pair are mirror images of each other in a channel, both nets take the same level, so that every placement stays mirrored.
-- Where the tracks of such a pair overlap, because both nets cross the centre (Q1 and Q2, OUT and OUTB), they take two neighbouring levels with free levels on their outer sides. Q1 and Q2 have GND tracks on both outer sides instead, so that each sees GND and the other.
-- The trunks of each pair are mirrored, and STROBE runs on the centre line. OUTB's trunk runs to the top edge like OUT's.
-- OP and ON never lie within one free level of a net that swings rail to rail, and their trunks keep 2.8 um from such a net's trunk.
-
-During the design the extracted cell was run with the offset bench at tt and 1.2 V without mismatch. With the first version of this router, which placed every net on its own, the mean offset was -7.9 mV. Q2 had 1.9 fF more to VDD than Q1 and Q1 about 1 fF more to OUTB, and removing the capacitors on Q1 and Q2 from the extracted netlist brought the offset to +0.5 mV. The latch's sensitivity is thus about 7 mV at the input for each fF of difference between the loads of Q1 and Q2. Mirrored placement brought the mean to -2.7 mV, and the GND shields to +0.4 mV.
-
-The mean still moves with the routing, because several unequal couplings of opposite sign remain and cancel only in part. On the final cell at ff_cold and 1.2 V without mismatch, removing the extracted capacitors of one group of nets moves the offset from +0.7 mV to -2.7 mV (OP and ON), +3.1 mV (Q1 and Q2), +4.2 mV (STROBE) and -3.9 mV (TAIL); the preamplifier's OP has 4.7 fF to TAIL and ON 2.0 fF, because the two nets are not mirror images in the ABBAABBA row and take different levels. Design runs with other latch sizes, which route differently, had means at ff_cold and 1.2 V of -3.0 mV (cross-coupled NMOS 1/1) and +1.9 mV (input pair 6/1), 40 samples each. Shielding OP and ON like Q1 and Q2, and alternating from channel to channel which net of a crossing pair lies lower, gave +0.9 mV, -1.5 mV and +1.7 mV on the same three latches, failed DRC, and was not kept.
-
-The cell measures 38.8 um by 17.4 um (674 um2), against 1745 um2 for the four-row cell and 2911 um2 for the first comparator. The project's configuration holds it under 1000 um2 with a goal on comparator.area_um2.
+The extracted netlist has no capacitor between INP and any floating input (GA1, GB1, GA2, GB2), with Magic's threshold at zero. Each floating input couples 0.26 fF to its own plate's top (GA1 to TA, GB1 to TB), 3 aF to the other side's plate and 10 aF (GA2 to TA, GB2 to TB). GB1 has 1.6 aF to INN.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/pixel.toml`` on 2026-12-22, run on the tree of the commit that adds the compact layout, with the benches on the extracted netlist (Magic, wiring capacitance). Offset is the mean and standard deviation of 40 mismatch samples; the limit applies to the mean plus and minus three standard deviations.
+The figures come from ``signoff run signoff/pixel.toml`` on the extracted cell at the commit that brings this text. Offset is mean plus or minus 3 sigma of 40 mismatch samples.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 18 18 24
+   :widths: 28 14 34 24
+
+   * - Row
+     - Limit
+     - Extracted cell
+     - Status
+   * - offset_3sigma
+     - 10 mV
+     - 20.9 to 26.9 mV, worst at ss_hot and 1.2 V (mean +2.7 mV)
+     - not met
+   * - resolve (5 mV)
+     - 12.5 ns
+     - 2.57 to 3.21 ns in 16 of 18 runs; at ss_hot, 1.2 V and 2.25 V, +5 mV does not turn OUT
+     - not met
+   * - comparator_current
+     - 10 uA
+     - 60.0 to 68.9 uA
+     - not met
+   * - comparator_load_shield
+     - 20 fF
+     - 15.2 to 17.6 fF
+     - met
+   * - comparator_load_vref
+     - 20 fF
+     - 19.6 to 22.5 fF
+     - not met
+   * - comparator.area_um2 (goal)
+     - 1000 um2
+     - 760.9 um2
+     - met
+
+The offset's sigma is 6.4 mV to 8.5 mV at the nine points, against 1.68 mV for the same cell on its schematic at ss_hot and 1.2 V (see the offset budget). The preamplifier's gain at the strobe, from ``benches/strobe_gain.sp`` (``python -m proxel.characterise`` for the schematic, the same function on the extracted netlist), falls by a factor of 3 to 5:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner, VCM
+     - Schematic
+     - Extracted
+     - DA2, DB2 (V)
+   * - tt, 1.2 V
+     - 10.88
+     - 2.66
+     - 2.06
+   * - ss_hot, 1.2 V
+     - 10.91
+     - 2.14
+     - 1.82
+   * - ff_cold, 1.2 V
+     - 8.83
+     - 2.96
+     - 2.29
+
+On the extracted cell DA1 carries 15 fF of wiring and GA1 7 fF (5.3 fF of it to the guard), so alpha is about 0.35, the first stage reaches about 4.3 at the strobe instead of 9.3, CC passes about 0.3 of DA1 to GA2, and the second stage reaches about 4 instead of 10 (design runs on the extracted cell, tt, 1.2 V, +-10 mV). With an overall gain near 2, the latch's own mismatch and the auto-zero switches' injection mismatch are divided by little, and at ss_hot a 5 mV input is not always resolved within the 1.15 ns strobe.
+
+Offset budget
+-------------
+
+The budget is taken at the worst point of the row, ss_hot and 1.2 V, on the extracted cell without mismatch (mean +0.29 mV). Each device's gate was shifted by 10 mV through a source in series with it, the change of the offset bench's result was scaled to the device's own threshold sigma (7 mV um / sqrt(WL) for NMOS, 4.5 mV um / sqrt(WL) for PMOS), and the parts are the root sums of squares over their devices (design runs, one per device).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 20 25
+
+   * - Part
+     - Sigma at the input (mV)
+     - Largest device
+   * - Auto-zero residue of the first stage (pair, loads, tail)
+     - 0.6
+     - PD1B, 0.35 mV
+   * - Auto-zero residue of the second stage (pair, loads)
+     - 12.8
+     - M2A, 5.5 mV each of its four fingers
+   * - Injection mismatch of the auto-zero switches
+     - 6.9
+     - AZ2A, 6.9 mV
+   * - The latch's offset over the gain in front of it
+     - 8.6
+     - LN2, 7.7 mV
+   * - kT/C on CA and CB (hand calculation, noise, not in the Monte Carlo)
+     - 2.1
+     -
+   * - Mismatch parts together
+     - 16.9
+     -
+   * - Monte Carlo, 40 samples (signoff run)
+     - 8.1
+     -
+
+The sensitivities are one-sided: a shift on M2A, AZ2A or LN2 moves the trip point by 0.56 to 0.78 times the shift, while the same shift on their mirror images (M2B, AZ2B, LN1) moves it by 0.03 to 0.14 times. A linear comparator would give both sides the same magnitude. At this corner the gain in front of the latch is about 2 and the latch is still regenerating as STROBE falls, so the trip point is set by which side's decision completes within the strobe, and the root sum over one-sided sensitivities overstates the Monte Carlo sigma by a factor of 2. The second stage's pair, which the auto-zero should remove, and the latch carry the budget, both because the gain at the strobe is small. The kT/C term is sqrt(2 kT / C) at 85 C with about 19 fF on each floating input, 0.72 mV at GA1 - GB1, divided by alpha of about 0.35.
+
+On the schematic of the same cell the Monte Carlo at ss_hot and 1.2 V gives a mean of -0.15 mV, a sigma of 1.68 mV and 5.2 mV at 3 sigma (``signoff sim signoff/pixel.toml offset --schematic --corner ss_hot --at vcm=1.2``, 40 samples): the circuit meets the row on its schematic and the extraction takes it out.
+
+Current split
+-------------
+
+The split is taken on the extracted cell by ``python -m proxel.characterise supply build/signoff/pixel/netlists/comparator.spice``, which puts each group behind its own VDD source, at 2.25 V with the input's sign alternating (uA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12
 
    * - Corner
-     - VCM (V)
-     - Mean offset (mV)
-     - Standard deviation (mV)
-     - Mean - 3 sigma, mean + 3 sigma (mV)
+     - Total
+     - Stage 1
+     - Stage 2
+     - Latch
+     - Inverters and NOR latch
+     - Drivers
    * - tt
-     - 1.2
-     - 0.44
-     - 2.45
-     - -6.92, 7.80
-   * - tt
-     - 2.25
-     - 0.37
-     - 2.35
-     - -6.66, 7.41
-   * - tt
-     - 3.3
-     - 0.34
-     - 2.31
-     - -6.59, 7.27
+     - 64.1
+     - 12.1
+     - 11.9
+     - 12.5
+     - 12.5
+     - 15.2
    * - ss_hot
-     - 1.2
-     - 0.42
-     - 1.97
-     - -5.50, 6.34
-   * - ss_hot
-     - 2.25
-     - 0.39
-     - 1.91
-     - -5.34, 6.12
-   * - ss_hot
-     - 3.3
-     - 0.29
-     - 1.94
-     - -5.54, 6.12
+     - 60.1
+     - 11.9
+     - 11.7
+     - 10.9
+     - 11.3
+     - 14.3
    * - ff_cold
-     - 1.2
-     - 0.56
-     - 2.97
-     - -8.34, 9.45
-   * - ff_cold
-     - 2.25
-     - 0.46
-     - 2.82
-     - -8.00, 8.92
-   * - ff_cold
-     - 3.3
-     - 0.38
-     - 2.75
-     - -7.88, 8.65
+     - 68.7
+     - 12.2
+     - 12.1
+     - 14.0
+     - 14.1
+     - 16.3
 
-The worst figure is 9.45 mV at ff_cold and 1.2 V, against the limit of 10 mV. The four-row cell reached 8.05 mV with means of up to 0.69 mV; the compact cell has smaller means (0.29 mV to 0.56 mV) and a larger spread, because its faster latch tail leaves more of the latch's own offset at the input.
+The two tails draw their 24 uA whatever the clock, and the other 40 uA is charge switched at 40 MHz, about 300 fC a period, most of it on wiring.
 
-Resolve time, STROBE edge to OUT at half VDD, for 5 mV after a decision of the other sign, is 0.69 ns to 2.25 ns over the three corners, three common modes and both signs (the worst at ss_hot, 1.2 V, +5 mV); the limit is 12.5 ns.
+Attempts at comparator_current
+------------------------------
 
-The supply current at 40 MHz with 20 mV is 24.7 uA to 30.7 uA over the three corners and common modes (the worst at ff_cold, 3.3 V), against the project's bound of 10 uA. The four-row cell drew 21.6 uA to 27.5 uA.
+Each attempt changes the final sizes as given, is laid out and extracted like the cell, and is measured on the extracted netlist with the supply bench and its split at tt and 2.25 V, and with the offset bench without mismatch (nominal mean) at three corners and two common modes.
 
-The cell measures 674 um2 (goal at most 1000 um2). DRC and LVS of the comparator and of the stand-alone matched_pair are clean in the same run.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 12 22 18
 
-Benches
--------
+   * - Attempt
+     - Change from the final sizes
+     - Current (uA)
+     - Split at tt: stage 1, stage 2, latch, output, drivers (uA)
+     - Nominal mean offset (mV)
+   * - final
+     - none
+     - 64.1
+     - 12.1, 11.9, 12.5, 12.5, 15.2
+     - -3.9 to +0.3
+   * - 1
+     - Tails halved: stage 1 2 x 1.6/1 (8 uA), stage 2 2 x 0.8/1 (4 uA), second pair 2 a side
+     - 56.2
+     - 9.1, 5.2, 13.4, 13.3, 15.2
+     - -6.7 to +10.8
+   * - 2
+     - Drivers 0.3/0.45 and 0.6/0.4, inverters before the NOR latch 0.3/0.45 and 0.6/0.4
+     - 59.8
+     - 12.1, 11.9, 11.9, 10.8, 13.2
+     - -5.1 to -0.6
+   * - 3
+     - Attempts 1 and 2 together, with a latch of half the size (tail 2 x 0.5/0.5, inputs 1.2/0.5, cross-coupled 0.6)
+     - 49.9
+     - 9.1, 5.2, 10.4, 12.1, 13.2
+     - -4.1 to +4.0; at ss_hot no trip point within 20 mV
 
-``benches/offset.sp`` finds the offset of one mismatch sample by bisection of the differential input between -40 mV and +40 mV. Each of its eleven steps is a 6 ns transient from the operating point with one strobe and OUT starting low, and the step moves the bound on the side that OUT takes. It prints ``offset_mv``, the input at which OUT turns high, so a positive offset means that INP must exceed INN by that much. ``tests/test_bench_offset.py`` runs it on a test deck with a known source of +3 mV and of -3 mV in series with INP and checks that the result moves by that amount within 0.5 mV.
+Halving the tails saves 10 uA but costs the little gain the cell has, and the mean at ss_hot and 1.2 V leaves the row before any mismatch. Smaller drivers and inverters save 2 to 4 uA, because most of their charge is wiring. With all three changes the cell draws 49.9 uA and no longer decides at ss_hot. None of the three comes near 10 uA: the charge switched at 40 MHz on the drivers, the latch and the output stage alone is over 30 uA, and the two tails that the offset row needs take another 12 to 24 uA. The final sizes keep the tails and the drivers, for the offset row first.
 
-``benches/resolve.sp`` strobes at 40 MHz with -vdiff at the first strobe and +vdiff at the second, and times the second from the STROBE edge to OUT at half VDD. The NOR latch starts in the state that the second strobe will set, so the first strobe has to turn it. ``tests/test_bench_resolve.py`` measures one run again from its waveform.
+Switch timing
+-------------
 
-``benches/supply.sp`` is described under Supply current, and ``tests/test_supply.py`` covers it and the split.
+``benches/timing.sp`` times the edges at the second sampling instant on the extracted cell. The auto-zero margin runs from SHARE_N reaching 90% of VDD, when the auto-zero switches are off, to the first bottom-plate driver (SD_A or SDN_A) leaving its rail by 10%. The PRE margin runs from CA's plate TA settling within 1 mV of INN to the start of PRE's edge, 0.5 ns after the sampling instant.
 
-``benches/preamp_gain.sp`` gives the preamplifier's DC gain with the latch in reset, and ``python -m proxel.characterise`` writes the table above from it.
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner, VCM
+     - Auto-zero margin (ps)
+     - PRE margin (ps)
+     - Run
+   * - ff_cold, 1.2 V
+     - 42.8
+     - 216.3
+     - design run, extracted
+   * - ff_cold, 2.25 V
+     - 44.2
+     - 147.4
+     - design run, extracted
+   * - ss_hot, 1.2 V
+     - 78.1
+     - 83.3
+     - design run, extracted
+   * - ss_hot, 2.25 V
+     - 80.5
+     - 257.7
+     - design run, extracted
+
+At ss_hot and 3.3 V, where INN lies above VDD, TA does not come within 1 mV of INN and the bench gives no PRE margin.
+
+The first comparator
+--------------------
+
+The comparator that this one replaced was a static preamplifier with resistive PMOS loads in front of a StrongARM latch, comparing the shield with VREF continuously. It met offset_3sigma (9.45 mV at ff_cold and 1.2 V) and resolve after extraction in 674 um2, but its 16/2 input pair put 76 to 78 fF on the shield, which let the shield track the plate only within 28 to 46 mV on the lumped bench; eight of its VREF inputs held a replica reference at 2.54 to 2.57 V instead of about 2.1 V; and its saturated preamplifier recovered with a time constant of about 4 ns, so that valleys were read as ridges. The sampling comparator takes its input only through CA and CB, and the auto-zero removes the recovery from the decision.
+
+Open items
+----------
+
+offset_3sigma, resolve, comparator_current and comparator_load_vref are not met on the extracted cell and stand in ``signoff/pending`` with these figures. The gain at the strobe is the limit for the first two: the wiring at every stage's output and the guard under CA and CB take as much capacitance as the devices. INN carries CB, three switches and 7 fF of wiring, which puts it 0.5 fF to 2.5 fF over its row.

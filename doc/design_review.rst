@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. Rows 12 and 13 come from the comparator's own design runs. Rows 14 to 18 are cases C, E, A, B and D of the review of the floor plan and the corners, made by reading and hand calculation, with case C rerun on the extracted comparator (40 samples) and case E found by measurement. Rows 19 to 21 were found with the lumped front end bench (doc/frontend.rst). A row whose cover names a block that is not built yet has its item in ``signoff/pending``.
+Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. Rows 12 and 13 come from the comparator's own design runs. Rows 14 to 18 are cases C, E, A, B and D of the review of the floor plan and the corners, made by reading and hand calculation, with case C rerun on the extracted comparator (40 samples) and case E found by measurement. Rows 19 to 21 were found with the lumped front end bench (doc/frontend.rst). Rows F to N are the findings of the review of the sampling comparator and of its feasibility runs on the schematic, with what the extracted cell showed. A row whose cover names a block that is not built yet, or a row that is not met, has its item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -105,15 +105,60 @@ Each row is a failing case found against the architecture, with its severity, th
    * - 19
      - The comparator's preamplifier pair (16/2 a side) sits on SHIELD and about doubles the shield's load. In the lumped bench on the schematic at ss_hot the valley shield slews at about 0.22 V/ns, an effective 180 fF for the 40 uA tail, and tracking at the strobe is 28 to 46 mV on the extracted cells, over the 30 mV row before mismatch. A design run of the bench without the comparator gave 6.7 to 9.7 mV.
      - high
-     - None yet. The pixel must lower the shield's capacitance to ground (the slitted Metal5 plate), raise the tail current within pixel_current, or shrink the preamplifier pair within the offset row.
-     - Not met yet. Rows tracking and tracking_mc, with the pixel, in signoff/pending.
+     - The sampling comparator takes the shield only through CA and its switches (comparator_load_shield, 15.2 to 17.6 fF extracted).
+     - The lumped bench with the extracted cells and the sampling comparator on SHIELD (``signoff sim signoff/pixel.toml lumped``) tracks within 15.1 mV at tt, 16.6 mV at ss_hot and 13.9 mV at ff_cold; tests/test_frontend_benches.py holds the schematic within 5 mV of a run without the comparator at each corner. Rows tracking and tracking_mc follow with the pixel, in signoff/pending.
    * - 20
      - A valley shield crosses VREF only about 3.7 ns before the strobe at tt. Until then the preamplifier is driven hard the other way, and its outputs recover through the PMOS loads (about 200 kOhm) with a time constant of about 4 ns. The extracted comparator in the lumped bench reads the valley as a ridge in every conversion at tt and ss_hot. On the schematic one valley of four is misread at tt (the first conversion after power-up) and one at ss_hot (the second).
      - high
-     - None yet. The pixel must let the preamplifier recover before the strobe, for example by equalising OP and ON during EVAL, by a faster shield, or by lower load resistance.
-     - Not met yet. Rows decisions and decisions_mc, with the pixel, in signoff/pending. The lumped bench prints its wrong decisions.
+     - The sampling comparator is zeroed during EVAL and samples at its end, so the shield's crossing of VREF no longer has to be recovered from before the decision.
+     - The lumped bench with the extracted cells decides every conversion right at tt, ss_hot and ff_cold (errors 0), and tests/test_frontend_benches.py runs both finger orders on the schematic at each corner. Rows decisions and decisions_mc follow with the pixel and the reference, in signoff/pending.
    * - 21
      - The buffer's tail is gated at its source. When the switch closes at the start of EVAL the tail draws its channel charge from VB. With a 32/2 tail and no capacitance on VB a design run of the lumped bench lost half the tail current at ff_cold, and tracking reached 83 mV.
      - medium
      - The tail is eight 2/1 units of current_mirror, a quarter of the gate area of a 2 um long tail, and the benches hold 1 pF on VB for the column's bias line. VB still moves by 22 to 24 mV in each EVAL.
      - The lumped bench's VB swing in EVAL. The column's bias line is sized with the tile.
+   * - F
+     - A VREF line held only on a capacitor takes a kick from every bottom plate that moves to VREF after the sampling instant (about 4 fF times VREF - SHIELD), and nothing returns it. Eight valleys on one line hold VREF about 120 mV toward the valley, and after power-up the first decisions read every valley as a ridge.
+     - high
+     - A unity-gain VREF driver from a hold capacitor that follows the replica's shield during EVAL and holds from SHARE falling.
+     - Not built yet, left open. The reference bench from power-up with eight valleys and then eight ridges on one line, printing the VREF error at every sampling instant, comes with the reference (planned:cell:reference in signoff/pending). The comparator's own load on the line is row comparator_load_vref, and the lumped bench drives VREF from a DC source.
+   * - G
+     - From the sampling instant to the strobe there are only about 2 ns, so the preamplifier's gain at the strobe is set by gm / C at each stage's outputs, and a near-minimum latch alone breaks the offset row.
+     - high
+     - Two auto-zeroed stages coupled through CC, and the latch sized from the gain at the strobe. On the extracted cell the gain at the strobe is about 2, against about 9 on the schematic, because the wiring and the guarded capacitors roughly double the capacitance at every stage's output and input.
+     - Row offset_3sigma, 40 samples at three corners and three common modes on the extracted cell, in every sign-off run: not met (20.9 to 26.9 mV). The offset budget in doc/comparator.rst is compared there with the Monte Carlo figure.
+   * - H
+     - The power table gave the latch and SR latch 60 fC a decision, while a near-minimum latch with its SR latch drew 112 to 155 fC on its schematic.
+     - high
+     - The comparator_current row stays at 10 uA. The current is split by group on the extracted cell.
+     - Row comparator_current at three corners and common modes: not met (60.0 to 68.9 uA extracted). The split and three attempts are in doc/comparator.rst.
+   * - I
+     - CA and CB with their TopMetal1 top plates on the floating inputs couple 0.3 to 0.5 fF from the shield, and the shield's return to VDD before the strobe moves the floating input by 30 to 50 mV. A TopMetal1 ring does not fit beside the shield.
+     - high
+     - CA and CB are turned over: the floating input on the Metal5 bottom plate, ringed by grounded Metal5 over grounded Metal4, and the TopMetal1 top plate on the switched side (TA, TB).
+     - DRC of the comparator in every sign-off run. The extracted netlist has no capacitor between INP and any floating input (doc/comparator.rst); the offset and resolve benches move INP as a shield does. The shield's coupling in the pixel comes with the pixel.
+   * - J
+     - CB wired straight to VREF while CA has bottom-plate switches lets the auto-zero switches' common-mode step reach the two inputs unequally: up to -9.4 mV referred to SHIELD in the review run.
+     - high
+     - CB has a copy of CA's two bottom-plate switches, both to VREF, and all four run on a local delay of SHARE and SHARE_N, so that the auto-zero switches open first.
+     - The offset bench's mean at three corners in every sign-off run, and benches/timing.sp on the extracted cell at ff_cold and ss_hot (both margins in doc/comparator.rst). tests/test_bench_timing.py recomputes both margins from the waveform.
+   * - K
+     - PMOS loads with grounded gates put the auto-zero level at 3.1 V, where an NMOS auto-zero switch does not conduct and the loop never closes.
+     - high
+     - Diode-connected PMOS loads with cross-coupled PMOS beside them, and PMOS auto-zero switches gated by SHARE_N, which conduct at an auto-zero level 0.8 to 1.2 V below VDD at every corner.
+     - Row offset_3sigma at three corners and common modes. doc/comparator_gain.rst gives the level of DA2 and DB2 at each corner.
+   * - L
+     - With a 4 uA first stage the charge that CA passes while SHIELD falls by up to 1.9 V during EVAL has not flowed through the auto-zero switch by the sampling instant at ss_hot and 1.2 V, and the mean offset moves by about -5 mV.
+     - high
+     - The first stage's current is set by the loop's recovery at 1.2 V as well as by the gain (12 uA in the cell), and the offset and resolve benches move INP as a shield does (benches/shield.sp).
+     - The offset bench's mean at ss_hot and 1.2 V in every sign-off run.
+   * - M
+     - A NAND SR latch driven directly from the latch's nodes tripped at +1.1 mV after a low decision and at -5 mV after a high one.
+     - medium
+     - Inverters between the latch and the NOR latch, so that the latch's two nodes carry the same load whatever OUT holds.
+     - tests/test_bench_offset.py runs the offset search from both previous states of OUT.
+   * - N
+     - With STROBE high for 1 ns a late decision at ss_hot and 1.2 V crossed half VDD and was lost when STROBE fell.
+     - medium
+     - STROBE is high from 2.0 ns after the sampling instant until 0.1 ns before the next EVAL (benches/phases.sp). The NOR latch was enlarged (1.2/0.45 and 2.4/0.4) when the extracted cell at ss_hot left OUT near half VDD at the read.
+     - Row resolve at ss_hot, 1.2 V, both signs, in every sign-off run: not met for +5 mV at ss_hot and 1.2 V and 2.25 V.

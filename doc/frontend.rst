@@ -5,7 +5,7 @@ The pixel senses a finger by charge sharing. In PRE the sensor plate (PLATE) and
 
     V = VDD (Cf + Cp - Cns) / (Cf + Cp + Cs)
 
-where Cf is the finger, Cp the plate capacitance that is not bootstrapped, Cs the sampling capacitor and Cns any coupling from NS to SHIELD. With Cns = 0 the ridge-valley difference is the equation of "Design of a Fingerprint Authentication Sensor with 128x144 pixel array" (section II) with Cp1 = Cp and Cp2 = Cs. The comparator reads SHIELD against VREF at the rising edge of STROBE.
+where Cf is the finger, Cp the plate capacitance that is not bootstrapped, Cs the sampling capacitor and Cns any coupling from NS to SHIELD. With Cns = 0 the ridge-valley difference is the equation of "Design of a Fingerprint Authentication Sensor with 128x144 pixel array" (section II) with Cp1 = Cp and Cp2 = Cs. The comparator samples SHIELD against VREF when SHARE falls, at the end of EVAL.
 
 This page covers the cells that drive the shield and bias it (buffer5t, buffer6t, current_mirror) and two benches on lumped pixel loads. The pixel layout, its extracted plate stack and the specification's frontend bench come later, so every figure here uses the capacitances of the design point.
 
@@ -27,7 +27,7 @@ The reference design's older unity-gain buffer (its Fig. 3): a PMOS input pair (
 current_mirror
 ^^^^^^^^^^^^^^
 
-NMOS units of 2/1, diode and output units in the order D O O D between two dummies. A reference current into VB (5 uA a unit) sets the gate voltage that the buffer tail (eight units, 40 uA) and the comparator's preamplifier tail (4/2 in two halves, about 5 uA) share. The tail and the mirror are made of the same unit, so that their ratio holds over the corners. In a design run the comparator's 2/2 halves on the same VB carried 4.8 to 5.4 uA over the three corners. The unit is 1 um long rather than 2 um because the gated tail draws its channel charge from VB at the start of every EVAL, and a longer tail draws four times as much (see Front end on lumped loads).
+NMOS units of 2/1, diode and output units in the order D O O D between two dummies. A reference current into VB (5 uA a unit) sets the gate voltage that the buffer tail (eight units, 40 uA) and the comparator's two preamplifier tails (2.4/1 halves, 12 uA each) share. The buffer's tail and the mirror are made of the same unit, so that their ratio holds over the corners. The comparator's tails are 1 um long like the unit but of another width, so their current moves a little with the corner through the narrow-width effect. The unit is 1 um long rather than 2 um because the gated tail draws its channel charge from VB at the start of every EVAL, and a longer tail draws four times as much (see Front end on lumped loads).
 
 Ports
 ^^^^^
@@ -136,9 +136,9 @@ The reference design found a 28% gain with the new buffer. Here it is 67% at tt 
 Front end on lumped loads
 -------------------------
 
-``benches/lumped.sp`` is the development bench of the front end. It has the loads of the compare bench and, for each of a ridge and a valley pixel, the switches (plate PMOS 1/0.45, shield PMOS 4/0.45, NS reset NMOS 0.5/0.45, a transmission gate of 0.5/0.45 devices, tail switch NMOS 4/0.45), buffer5t and the comparator with INP on SHIELD. VREF is 0.665 VDD, between the ridge and valley levels. The phases follow the architecture: PRE from 0.5 to 3.0 ns, EVAL from 3.25 to 12.5 ns and STROBE rising at 12.0 ns. The bench starts from power-up and counts all four conversions. It is not a row of the sign-off; it runs with ``signoff sim signoff/pixel.toml lumped --corner C``.
+``benches/lumped.sp`` is the development bench of the front end. It has the loads of the compare bench and, for each of a ridge and a valley pixel, the switches (plate PMOS 1/0.45, shield PMOS 4/0.45, NS reset NMOS 0.5/0.45, a transmission gate of 0.5/0.45 devices, tail switch NMOS 4/0.45), buffer5t and the sampling comparator with INP on SHIELD and INN on VREF. VREF is 0.665 VDD, between the ridge and valley levels, from a source that rises with the supplies over the first 1 ns and is DC after that. The phases are those of ``benches/phases.sp``. The bench starts from power-up and counts every conversion, the first included. It is not a row of the sign-off; it runs with ``signoff sim signoff/pixel.toml lumped --corner C``.
 
-.. list-table:: Lumped front end, ``signoff sim`` at commit a9ce5e2 (extracted cells, schematic in parentheses)
+.. list-table:: Lumped front end with the sampling comparator, ``signoff sim signoff/pixel.toml lumped`` at the commit that brings the sampling comparator (extracted cells)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -146,52 +146,47 @@ Front end on lumped loads
      - tt
      - ss_hot
      - ff_cold
-   * - Ridge-valley difference, least of four (mV)
-     - 801 (826)
-     - 610 (650)
-     - 878 (905)
-   * - Tracking at the strobe, worst (mV)
-     - 34.1 (34.2)
-     - 46.0 (43.2)
-     - 28.0 (26.3)
+   * - Ridge-valley difference, least (mV)
+     - 850
+     - 698
+     - 917
+   * - Tracking at the sampling instant, worst (mV)
+     - 15.1
+     - 16.6
+     - 13.9
    * - Shield below VDD at the end of PRE (mV)
-     - -0.2 (0.2)
-     - 12.0 (9.0)
-     - -0.5 (0.2)
+     - -0.2
+     - 0.8
+     - -0.1
    * - Valley level, least (V)
-     - 1.80 (1.76)
-     - 1.74 (1.69)
-     - 1.89 (1.84)
-   * - Shield dip in the strobe (mV)
-     - 43 (49)
-     - 32 (40)
-     - 51 (50)
+     - 1.75
+     - 1.67
+     - 1.85
    * - VB swing in EVAL (mV)
-     - 23 (22)
-     - 24 (22)
-     - 23 (21)
+     - 24.3
+     - 25.8
+     - 22.9
    * - Front end current, per pixel (uA)
-     - 30.0 (29.8)
-     - 29.3 (29.1)
-     - 31.0 (30.8)
+     - 30.3
+     - 29.5
+     - 31.2
    * - Comparator current, per pixel (uA)
-     - 22.1 (15.0)
-     - 18.3 (14.4)
-     - 26.3 (15.7)
-   * - Wrong decisions of eight
-     - 4 (1)
-     - 4 (1)
-     - 1 (0)
+     - 52.6
+     - 50.4
+     - 55.4
+   * - Wrong decisions
+     - 0
+     - 0
+     - 0
 
-The front end draws its gated tail, 40 uA for 9.25 ns of 12.5 ns, plus about 0.4 uA to recharge the plates, and the shield's recharge through its switch returns the charge that the tail took from it. tests/test_frontend_benches.py compares the figure with that estimate and measures every figure again from the waveform.
+The front end draws its gated tail, 40 uA for 9.25 ns of 12.5 ns, plus about 0.4 uA to recharge the plates, and the shield's recharge through its switch returns the charge that the tail took from it. tests/test_frontend_benches.py compares the figure with that estimate and measures every figure again from the waveform. On the schematic the same tests hold the tracking within 5 mV of a run without the comparator (tests/cases/no_comparator.spice) at each corner.
 
 The valley lies well above 1.3 V because Cs is still the design point's 12 fF, while the switches and the buffer's input add about 9 fF to the 5 fF of Cp. The ridge-valley difference leaves ample room above 350 mV at every corner.
 
-Three results stand against the pixel's rows, and the pixel must resolve them (doc/design_review.rst, rows 19 to 21):
+The continuous comparator that the sampling comparator replaced put its 16/2 input pair on SHIELD, which about doubled the shield's load and left the tracking at 28 to 46 mV, and its saturated preamplifier misread valleys because it recovered with a time constant of about 4 ns (doc/design_review.rst, rows 19 and 20). With the sampling comparator both are gone. Two results still stand against the pixel's rows:
 
-- Tracking is 28 to 46 mV, over the 30 mV of the tracking row before mismatch. The comparator's preamplifier pair (16/2 a side) sits on SHIELD and about doubles its load. On the schematic at ss_hot the valley shield slews at about 0.22 V/ns, an effective 180 fF for the 40 uA tail, and is still settling at the strobe. A design run of the same bench without the comparator gave 6.7 to 9.7 mV.
-- The valley is read as a ridge on the extracted comparator at tt and ss_hot in every conversion. A valley shield crosses VREF only about 3.7 ns before the strobe at tt. Until then the preamplifier is driven hard the other way, and its outputs recover through the PMOS loads (about 200 kOhm) with a time constant of about 4 ns. At the tt strobe ON was still 70 mV above OP. The schematic, with less capacitance on OP and ON, misses one valley of four at tt (the first conversion after power-up) and one at ss_hot (the second).
-- VB moves by 22 to 24 mV in each EVAL, because the gated tail draws its channel charge from VB when its source switch closes. With a 32/2 tail and no capacitance on VB, a design run lost half the tail current at ff_cold. The bench holds 1 pF on VB for the column's bias line.
+- The comparator draws 50 to 55 uA here, so the pixel would draw about 80 uA against the 50 uA of pixel_current (doc/comparator.rst).
+- VB moves by 23 to 26 mV in each EVAL, because the gated tail draws its channel charge from VB when its source switch closes. With a 32/2 tail and no capacitance on VB, a design run lost half the tail current at ff_cold. The bench holds 1 pF on VB for the column's bias line.
 
 Peer
 ----

@@ -1,6 +1,6 @@
 """Renders a built layout to a PNG with the kit's layer colours.
 
-    python doc/layout_picture.py build/gds/comparator.gds doc/comparator_layout.png
+    python doc/layout_picture.py build/gds/comparator.gds doc/comparator_layout.png [WIDTH HEIGHT]
 """
 
 import os
@@ -20,7 +20,7 @@ def text_chunk(key, value):
     return len(body).to_bytes(4, "big") + b"tEXt" + body + zlib.crc32(b"tEXt" + body).to_bytes(4, "big")
 
 
-def render(gds, png):
+def render(gds, png, width=WIDTH, height=HEIGHT):
     properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
     if not properties.is_file():
         raise FileNotFoundError(f"no layer properties at {properties}")
@@ -29,7 +29,7 @@ def render(gds, png):
     view.load_layer_props(str(properties))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), WIDTH, HEIGHT)
+    view.save_image(str(png), width, height)
 
     # note the generator inside the file, after the header chunk
     data = Path(png).read_bytes()
@@ -38,6 +38,6 @@ def render(gds, png):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: layout_picture.py GDS PNG")
-    render(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 5):
+        sys.exit("usage: layout_picture.py GDS PNG [WIDTH HEIGHT]")
+    render(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:]))

@@ -2,7 +2,9 @@
 
 A block is a list of rows of devices. Gate pins face the channel above a row
 (below it, for a flipped row) and source, drain and tap pins the other one.
-proxel.place puts the rows and proxel.route their tracks; this module draws both.
+Capacitors lie over the rows in mirrored pairs, each centred on a level of a
+channel. proxel.place puts the rows and proxel.route their tracks; this module
+draws both.
 """
 
 from dataclasses import dataclass
@@ -20,6 +22,8 @@ METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
 METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
 NWELL = (31, 0)
 THICKGATEOX = (44, 0)
 METAL3_LABEL = (30, 25)
@@ -33,6 +37,12 @@ NWELL_MARGIN = 400
 # rows of hv devices keep this apart, for the N-well and thick oxide rules
 ROW_GAP = 1000
 MAX_WIDENINGS = 80
+
+# ring corner vias closer than this in both directions would break V4.a or V4.b
+CORNER_CLEARANCE = 600
+
+# NW.d1 and NW.f1: the N-well keeps this from N+ and P+ active of the rows beside it
+NWELL_SPACE = 620
 
 
 def um(value):
@@ -66,6 +76,9 @@ class Device:
         if self.kind == "rhigh":
             n = self.nets
             return f"X{self.name} {n['a']} {n['b']} {n['sub']} rhigh w={fmt(self.w)} l={fmt(self.l)}"
+        if self.kind == "cmim":
+            n = self.nets
+            return f"X{self.name} {n['top']} {n['bottom']} cap_cmim w={fmt(self.w)} l={fmt(self.l)}"
         return None
 
 
@@ -87,6 +100,11 @@ def rhigh(name, a, b, w, l, sub="GND"):
     return Device(name, "rhigh", {"a": a, "b": b, "sub": sub}, w, l)
 
 
+def cmim(name, top, bottom, w, l):
+    """A MIM capacitor: TopMetal1 plate on `top`, Metal5 plate on `bottom`."""
+    return Device(name, "cmim", {"top": top, "bottom": bottom}, w, l)
+
+
 def tap(name, kind, net):
     return Device(name, kind, {"t": net}, 1.0, 1.0)
 
@@ -106,6 +124,7 @@ class Builder:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.rows = []
+        self.capacitor_pairs = []
         self._vias = {}
 
     def layer(self, spec):
@@ -131,6 +150,23 @@ class Builder:
     def row(self, devices, mirror=False, flip=False):
         """Adds a row, left to right; with mirror the right half is drawn mirrored, with flip the gates face down."""
         self.rows.append((devices, mirror, flip))
+
+    def capacitor_pair(self, left, right, channel, inset, island, along="gap", guarded=True):
+        """Adds two cmim devices mirrored about the centre, the left one `inset` from the left edge.
+
+        The bottom plates' and ground plates' tracks run in `channel`. The
+        capacitors are centred on the middle of its gap between the rows, or
+        they sit "low" or "high" in it, with the ground plate's edge on the
+        middle of the row below or above, where the trunks of the next
+        channel begin. `island` is "inner" or "outer" for the top plate's
+        island beside the ring, or the channel in which the island lands
+        below or above the capacitor.
+        """
+        if island not in ("inner", "outer") and not isinstance(island, int):
+            raise ValueError(f"{left.name}: island must be inner, outer or a channel, not {island!r}")
+        if along not in ("gap", "low", "high"):
+            raise ValueError(f"{left.name}: along must be gap, low or high, not {along!r}")
+        self.capacitor_pairs.append((left, right, channel, inset, island, along, guarded))
 
     # devices
 
@@ -195,7 +231,7 @@ class Builder:
 
     # placement, routing, drawing
 
-    def build(self, labels=(), nwell_rows=(), sensitive=(), noisy=(), pairs=(), edges=None, shielded=()):
+    def build(self, labels=(), nwell_rows=(), sensitive=(), noisy=(), pairs=(), edges=None, shielded=(), balanced=()):
         """Places, routes and draws the rows.
 
         A sensitive net (a high-impedance node) keeps an empty track and a
@@ -218,14 +254,17 @@ class Builder:
             rows.append(row)
         width = place.centre(rows)
 
-        gaps = [0] + [ROW_GAP] * (len(rows) - 1) + [0]
+        gaps = self._well_gaps(rows, [0] + [ROW_GAP] * (len(rows) - 1) + [0], nwell_rows)
         failure = None
         for _ in range(MAX_WIDENINGS):
             extents, height = place.stack(rows, gaps)
-            pins = self._pins(rows)
-            ranges = [(extents[c - 1][0] if c else 0, extents[c][1] if c < len(rows) else height)
-                      for c in range(len(rows) + 1)]
-            router = route.Router(pins, ranges, width, pairs, sensitive, noisy, edges, shielded)
+            capacitors = self._capacitors(extents, height, width)
+            pins = self._pins(rows) + [pin for placed in capacitors for pin in self._capacitor_pins(*placed)]
+            ranges = [self._range(extents, height, c) for c in range(len(rows) + 1)]
+            keepouts = [(box.left, box.bottom, box.right, box.top) for item, _, _ in capacitors
+                        for box in item.keepouts()]
+            router = route.Router(pins, ranges, width, pairs, sensitive, noisy, edges, shielded, keepouts=keepouts,
+                                  balanced=balanced)
             try:
                 tracks, stubs, vias, trunks = router.route()
                 break
@@ -237,10 +276,78 @@ class Builder:
         self.gaps, self.height, self.width = gaps, height, width
 
         self._draw_devices(rows)
+        self._draw_capacitors(self._landed(capacitors, tracks))
         self._draw_routes(tracks, stubs, vias, trunks)
         self._draw_wells(rows, nwell_rows)
         self._draw_labels(labels, tracks, trunks, edges or {})
         return self.cell
+
+    @staticmethod
+    def _well_gaps(rows, gaps, nwell_rows):
+        """Widens each gap between a well row and a row without one until the well clears the other row."""
+        gaps = list(gaps)
+        for channel in range(1, len(rows)):
+            below, above = channel - 1, channel
+            if (below in nwell_rows) == (above in nwell_rows):
+                continue
+            well, other = (below, above) if below in nwell_rows else (above, below)
+            place.stack(rows, gaps)
+            well_box = db.Region([item.outline() for item in rows[well]]).sized(NWELL_MARGIN).bbox()
+            other_box = db.Region([item.outline() for item in rows[other]]).bbox()
+            space = other_box.bottom - well_box.top if well == below else well_box.bottom - other_box.top
+            if space < NWELL_SPACE:
+                gaps[channel] += route.snap(NWELL_SPACE - space + route.GRID - 1)
+        return gaps
+
+    def _capacitors(self, extents, height, width):
+        """Each pair's capacitors at their nominal places, with the islands' windows and channels."""
+        placed = []
+        for left, right, channel, inset, island, along, guarded in self.capacitor_pairs:
+            probe = place.Capacitor(left, 0, 0, (0, 0))
+            low, high = place.core(extents, height, channel)
+            y = {"gap": place.level(extents, height, channel), "low": low - probe.ring[1].bottom,
+                 "high": high - probe.ring[1].top}[along]
+            probe = place.Capacitor(left, 0, y, (0, y))
+            x = inset - probe.ring[1].left
+            ring = probe.ring[1].moved(x, 0)
+            if island in ("inner", "outer"):
+                spot = (place.beside(ring, 1 if island == "inner" else -1), y)
+                window, island_channel = (ring.bottom, ring.top), channel
+            else:
+                low, high = self._range(extents, height, island)
+                clear = place.ISLAND_SPACE + place.ISLAND_HALF
+                window = (low, ring.bottom - clear) if low < y else (ring.top + clear, high)
+                spot, island_channel = (x, (window[0] + window[1]) // 2), island
+            item = place.Capacitor(left, x, y, spot, window, guarded=guarded)
+            placed += [(item, channel, island_channel), (place.mirrored(item, right, width), channel, island_channel)]
+        return placed
+
+    @staticmethod
+    def _range(extents, height, channel):
+        return extents[channel - 1][0] if channel else 0, extents[channel][1] if channel < len(extents) else height
+
+    def _capacitor_pins(self, item, channel, island_channel):
+        """Landing pins of the bottom plate's via, the ground plate's via and the island."""
+        nets = item.device.nets
+        bottom, ground = item.bottom_via, item.ground_via
+        x, y = item.island
+        pins = [route.Pin(nets["bottom"], bottom.x, bottom.y, channel, item.bottom_window()),
+                route.Pin(nets["top"], x, y, island_channel, item.island_window)]
+        if item.guarded:
+            pins.append(route.Pin("GND", ground.x, ground.y, channel, item.ground_window()))
+        return pins
+
+    @staticmethod
+    def _landed(capacitors, tracks):
+        """Moves each capacitor's vias to the levels of the tracks that the router gave them."""
+        levels = {(track.net, track.channel): track.y for track in tracks if not track.guard}
+        for item, channel, island_channel in capacitors:
+            nets = item.device.nets
+            item.bottom = levels[(nets["bottom"], channel)]
+            item.ground = levels[("GND", channel)] if item.guarded else item.y
+            item.island = (item.island[0], levels[(nets["top"], island_channel)])
+            item.check()
+        return [item for item, _, _ in capacitors]
 
     def _pins(self, rows):
         pins = []
@@ -271,7 +378,50 @@ class Builder:
                         self.put_via("GatPoly", "Metal2", point.x, point.y)
                         self.box(METAL1, point.x - 200, point.y - 150, point.x + 200, point.y + 150)
                     else:
+                        # a narrow device's contact strip and the via's pad together fall short of M1.d
                         self.put_via("Metal1", "Metal2", point.x, point.y)
+                        self.box(METAL1, point.x - 145, point.y - 160, point.x + 145, point.y + 160)
+
+    def _draw_capacitors(self, capacitors):
+        corners = []
+        for item in capacitors:
+            mim = item.mim
+            cell = pdk.pcell(self.layout, "cmim", w=fmt(item.device.w), l=fmt(item.device.l))
+            self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(mim.left, mim.bottom))))
+
+            # top plate to its island
+            top = db.Region()
+            for strip in item.top_strips:
+                top.insert(strip)
+            self.cell.shapes(self.layer(TOPMETAL1)).insert(top.merged())
+            x, y = item.island
+            self.put_via("Metal3", "Metal5", x, y)
+            self.put_via("Metal5", "TopMetal1", x, y)
+            self.box(METAL4, x - place.PAD_HALF, y - place.PAD_HALF, x + place.PAD_HALF, y + place.PAD_HALF)
+
+            if item.guarded:
+                self._draw_guard(item, corners)
+
+            via = item.bottom_via
+            self.put_via("Metal3", "Metal5", via.x, via.y)
+            self.box(METAL4, via.x - place.PAD_HALF, via.y - place.PAD_HALF, via.x + place.PAD_HALF,
+                     via.y + place.PAD_HALF)
+
+    def _draw_guard(self, item, corners):
+        """The grounded ring over a grounded Metal4 plate, open only where the bottom plate's via goes down."""
+        inner, outer = item.ring
+        self.cell.shapes(self.layer(METAL5)).insert(db.Region(outer) - db.Region(inner))
+        self.cell.shapes(self.layer(METAL4)).insert(db.Region(outer) - db.Region(item.hole))
+        middle = (inner.left - outer.left) // 2
+        for corner_x in (outer.left + middle, outer.right - middle):
+            for corner_y in (outer.bottom + middle, outer.top - middle):
+                # rings that overlap share their corners, and two vias there would merge into one too wide
+                if all(abs(corner_x - x) >= CORNER_CLEARANCE or abs(corner_y - y) >= CORNER_CLEARANCE
+                       for x, y in corners):
+                    self.put_via("Metal4", "Metal5", corner_x, corner_y)
+                    corners.append((corner_x, corner_y))
+        ground = item.ground_via
+        self.put_via("Metal3", "Metal4", ground.x, ground.y)
 
     def _draw_routes(self, tracks, stubs, vias, trunks):
         for stub in stubs:
@@ -288,9 +438,16 @@ class Builder:
             self.box(METAL4, x - half, bottom - 150, x + half, top + 150)
 
     def _draw_wells(self, rows, nwell_rows):
-        for index in nwell_rows:
-            region = db.Region([item.outline() for item in rows[index]])
-            self.box(NWELL, *self._bounds(region.sized(NWELL_MARGIN)))
+        # neighbouring well rows share one well, which also fills the channel between them
+        wells = []
+        for index in sorted(nwell_rows):
+            box = db.Region([item.outline() for item in rows[index]]).sized(NWELL_MARGIN).bbox()
+            if wells and wells[-1][0] == index - 1:
+                box = box + wells[-1][1]
+                wells.pop()
+            wells.append((index, box))
+        for _, box in wells:
+            self.box(NWELL, box.left, box.bottom, box.right, box.top)
         # one oxide box over all rows, because rows closer than the oxide spacing rule must merge
         region = db.Region([item.outline() for row in rows for item in row if item.device.kind != "rhigh"])
         if not region.is_empty():

@@ -4,7 +4,9 @@ Every pin is joined by a vertical Metal2 stub to a horizontal Metal3 track of
 its net in the pin's channel. The tracks of a net in different channels are
 joined by a Metal4 trunk. A channel is the gap between two rows, but its tracks
 may also lie over the devices on either side wherever the stubs find free
-columns. Lengths are integers in dbu (nm).
+columns. A landing pin is a via that comes down from above onto Metal3
+anywhere within its window of levels, so its net's track passes over its
+column there and it has no stub. Lengths are integers in dbu (nm).
 """
 
 from dataclasses import dataclass
@@ -31,7 +33,17 @@ TRUNK_PITCH = 600
 QUIET_PITCH = 2800
 QUIET_TRACKS = 2
 
+# trunk centre to a keep-out: half a via pad and the Metal4 spacing for wide metal
+KEEPOUT_MARGIN = 400
+
+# a trunk's tracks keep this far inside their channels' cores, so that trunks of different nets can share a
+# column above one another: the trunk's end beyond its last via, the via pad and the Metal4 spacing
+CORE_MARGIN = 300
+
 STEP = 50
+
+# attempts at a channel, each with the batch that last found no level moved to the front
+REORDERS = 8
 
 
 def snap(value):
@@ -45,6 +57,11 @@ class Pin:
     x: int
     y: int
     channel: int
+    window: tuple = None
+
+    @property
+    def landing(self):
+        return self.window is not None
 
 
 @dataclass(frozen=True)
@@ -54,6 +71,7 @@ class Track:
     y: int
     left: int
     right: int
+    guard: bool = False
 
 
 @dataclass(frozen=True)
@@ -109,10 +127,13 @@ class Router:
     these carry tracks of the `shield` net. Every placement stays mirrored,
     so that the two nets of a pair see the same neighbours. A net named in
     `edges["top"]` or `edges["bottom"]` gets a trunk that runs to that edge
-    of the block, so that it can be reached from there on Metal4.
+    of the block, so that it can be reached from there on Metal4. No trunk
+    crosses a box in `keepouts` (left, bottom, right, top) anywhere between
+    the lowest and the highest channel that its net uses.
     """
 
-    def __init__(self, pins, ranges, width, pairs=(), sensitive=(), noisy=(), edges=None, shielded=(), shield="GND"):
+    def __init__(self, pins, ranges, width, pairs=(), sensitive=(), noisy=(), edges=None, shielded=(), shield="GND",
+                 keepouts=(), balanced=()):
         self.pins = list(pins)
         self.ranges = list(ranges)
         self.width = width
@@ -121,6 +142,8 @@ class Router:
         self.sensitive, self.noisy = set(sensitive), set(noisy)
         self.edges = edges or {}
         self.shielded, self.shield = set(shielded), shield
+        self.keepouts = list(keepouts)
+        self.balanced = set(balanced)
 
     def clash(self, one, other):
         return (one in self.sensitive and other in self.noisy) or (one in self.noisy and other in self.sensitive)
@@ -136,7 +159,9 @@ class Router:
     def trunks(self, groups):
         """Trunk positions near each net's median pin, kept a trunk pitch apart.
 
-        Nets are placed in order of their distance from the centre. The two nets
+        Nets paired with themselves are placed first, on the centre line, then
+        sensitive nets, so that the noisy ones move away from them, and each
+        kind in order of its distance from the centre. The two nets
         of a pair are placed together at mirrored positions, at the mean of their
         distances from the centre or as near to it as both positions are free. A
         net paired with itself is placed on the centre line or next to it.
@@ -157,9 +182,19 @@ class Router:
             if left in wanted and right in wanted:
                 pair_of[left] = pair_of[right] = (left, right)
         taken = []
+        reach = {net: self.reach(net, channels_of.get(net, [])) for net in wanted}
+
+        def apart(net, other):
+            return reach[net][1] <= reach[other][0] or reach[other][1] <= reach[net][0]
 
         def free(net, x):
-            return all(abs(x - other_x) >= (QUIET_PITCH if self.clash(net, other) else TRUNK_PITCH)
+            low, high = reach[net]
+            if not STUB_HALF_WIDTH <= x <= self.width - STUB_HALF_WIDTH:
+                return False
+            if any(left - KEEPOUT_MARGIN < x < right + KEEPOUT_MARGIN and bottom < high and low < top
+                   for left, bottom, right, top in self.keepouts):
+                return False
+            return all(apart(net, other) or abs(x - other_x) >= (QUIET_PITCH if self.clash(net, other) else TRUNK_PITCH)
                        for other, other_x in taken)
 
         def choices(net, step):
@@ -175,7 +210,8 @@ class Router:
                     if d >= TRUNK_PITCH // 2]
 
         placed = {}
-        for net in sorted(wanted, key=lambda n: (abs(wanted[n] - centre), wanted[n])):
+        for net in sorted(wanted, key=lambda n: (n not in self.centred, n not in self.sensitive, abs(wanted[n] - centre),
+                                                 wanted[n])):
             if net in placed:
                 continue
             for step in range(0, self.width, 100):
@@ -189,6 +225,25 @@ class Router:
                 placed[name] = x
         return placed
 
+    def core(self, channel):
+        """The part of a channel's range between the middles of the rows on either side of it."""
+        low, high = self.ranges[channel]
+        if channel:
+            low = (low + self.ranges[channel - 1][1]) // 2
+        if channel < len(self.ranges) - 1:
+            high = (high + self.ranges[channel + 1][0]) // 2
+        return low, high
+
+    def reach(self, net, channels):
+        """The lowest and highest point that a trunk of the net may take, from its channels' cores and its edges."""
+        lows = [self.core(channel)[0] for channel in channels]
+        highs = [self.core(channel)[1] for channel in channels]
+        if net in self.edges.get("bottom", ()):
+            lows.append(self.ranges[0][0])
+        if net in self.edges.get("top", ()):
+            highs.append(self.ranges[-1][1])
+        return min(lows + highs), max(lows + highs)
+
     # tracks
 
     def route(self):
@@ -201,11 +256,10 @@ class Router:
         groups = self.groups()
         trunk_x = self.trunks(groups)
         self.tracks, self.stubs, self.vias = [], [], []
-        self.obstacles = [Stub(pin.net, pin.x, pin.y - PAD, pin.y + PAD) for pin in self.pins]
+        self.obstacles = [Stub(pin.net, pin.x, pin.y - PAD, pin.y + PAD) for pin in self.pins if not pin.landing]
         for channel in range(len(self.ranges)):
             keys = [key for key in groups if key[0] == channel]
-            for batch in self.batches(keys, groups):
-                self.place(batch, groups, trunk_x)
+            self.place_channel(self.batches(keys, groups), groups, trunk_x)
         trunks = {}
         for net, x in trunk_x.items():
             ys = [track.y for track in self.tracks if track.net == net]
@@ -216,17 +270,49 @@ class Router:
             trunks[net] = (x, min(ys), max(ys))
         return [track for track in self.tracks if track.net], self.stubs, self.vias, trunks
 
+    def place_channel(self, batches, groups, trunk_x):
+        """Places a channel's batches in order; a batch that finds no level goes first in the next attempt.
+
+        A greedy order can leave a batch between two stubs that it must pass
+        above and below at once, so the channel is placed again from scratch
+        before it counts as full.
+        """
+        saved = len(self.tracks), len(self.stubs), len(self.vias)
+        failure = None
+        for _ in range(REORDERS):
+            try:
+                for batch in batches:
+                    self.place(batch, groups, trunk_x)
+                return
+            except RouteError as error:
+                failure = error
+                del self.tracks[saved[0]:], self.stubs[saved[1]:], self.vias[saved[2]:]
+                stuck = next(batch for batch in batches if (batch[0][0], batch[0][1]) == (error.channel, error.net))
+                if batches[0] is stuck:
+                    break
+                batches = [stuck] + [batch for batch in batches if batch is not stuck]
+        raise failure
+
     def batches(self, keys, groups):
-        """Groups of a channel in the order they are placed: mirrored pairs, sensitive nets first, then the rest."""
+        """Groups of a channel in the order they are placed.
+
+        Groups with a landing pin come first, because their levels are
+        bounded; then mirrored pairs, sensitive nets first, then the rest.
+        """
         nets = {net for _, net in keys}
         channel = keys[0][0] if keys else 0
+
+        def loose(net):
+            return not any(pin.landing for pin in groups.get((channel, net), ()))
+
         done, batches = set(), []
-        for left, right in sorted(self.pairs, key=lambda pair: pair[0] not in self.sensitive):
+        for left, right in sorted(self.pairs, key=lambda pair: (loose(pair[0]), pair[0] not in self.sensitive)):
             if left in nets and right in nets and self.mirrored(groups[(channel, left)], groups[(channel, right)]):
                 batches.append([(channel, left), (channel, right)])
                 done |= {left, right}
-        rest = sorted(nets - done, key=lambda net: (net not in self.sensitive, net))
-        return batches + [[(channel, net)] for net in rest]
+        rest = sorted(nets - done, key=lambda net: (loose(net), net not in self.sensitive, net))
+        batches += [[(channel, net)] for net in rest]
+        return sorted(batches, key=lambda batch: all(loose(net) for _, net in batch))
 
     def mirrored(self, left_pins, right_pins):
         """True when one set of pins is the other's mirror image about the centre of the block."""
@@ -237,6 +323,8 @@ class Router:
     def span(self, pins, net, trunk_x):
         xs = [pin.x for pin in pins] + ([trunk_x[net]] if net in trunk_x else [])
         left, right = min(xs), max(xs)
+        if net in self.balanced:
+            left, right = min(left, self.width - right), max(right, self.width - left)
         if right - left < MIN_TRACK:
             middle = snap((left + right) // 2)
             left, right = middle - MIN_TRACK // 2, middle + MIN_TRACK // 2
@@ -251,20 +339,29 @@ class Router:
                   for _, net in batch]
 
         def cost(y, items):
-            return sum(abs(y - pin.y) for _, pins, _ in items for pin in pins), abs(y - middle)
+            return sum(abs(y - pin.y) for _, pins, _ in items for pin in pins if not pin.landing), abs(y - middle)
 
         levels = range(snap(low), high + 1, STEP)
+        if any(net in trunk_x for _, net in batch):
+            core_low, core_high = self.core(channel)
+            levels = [y for y in levels if core_low + CORE_MARGIN <= y <= core_high - CORE_MARGIN]
         places = [(net, pins, span, 0) for net, pins, span in wanted]
         outside = self._pair_levels(channel, wanted, places, trunk_x) if len(wanted) == 2 else []
+        windows = [(pin.window[0] - offset, pin.window[1] - offset) for _, pins, _, offset in places for pin in pins
+                   if pin.landing]
+        levels = [y for y in levels if all(low <= y <= high for low, high in windows)]
         for y in sorted(levels, key=lambda level: cost(level, wanted)):
-            if not all(self._fits(net, pins, span, y + offset) for net, pins, span, offset in places):
+            if not all(self._fits(net, [pin for pin in pins if not pin.landing], span, y + offset, channel)
+                       for net, pins, span, offset in places):
                 continue
-            if not all(self._fits(net, [], span, y + offset) for net, span, offset in outside):
+            if not all(self._fits(net, [], span, y + offset, channel, guard=True) for net, span, offset in outside):
+                continue
+            if not self._stubs_apart(places, y):
                 continue
             for net, pins, span, offset in places:
                 self._commit(channel, net, pins, span, y + offset)
             for net, span, offset in outside:
-                self.tracks.append(Track(net, channel, y + offset, *span))
+                self.tracks.append(Track(net, channel, y + offset, *span, guard=True))
             return
         raise RouteError(channel, wanted[0][0])
 
@@ -285,14 +382,34 @@ class Router:
         return [(guard, union, -TRACK_PITCH), (guard, union, 2 * TRACK_PITCH)]
 
     @staticmethod
+    def _stubs_apart(places, y):
+        """True when the stubs of the nets placed together keep the stub pitch or spacing from one another."""
+        stubs = [(net, pin.x, *stub_extent(pin.y, y + offset)) for net, pins, _, offset in places for pin in pins
+                 if not pin.landing]
+        for index, (net, x, bottom, top) in enumerate(stubs):
+            for other, other_x, other_bottom, other_top in stubs[index + 1:]:
+                if other != net and abs(x - other_x) < STUB_PITCH and bottom < other_top + STUB_SPACE \
+                        and other_bottom < top + STUB_SPACE:
+                    return False
+        return True
+
+    @staticmethod
     def _overlap(items):
         spans = sorted(span for _, _, span in items)
         return any(spans[k + 1][0] < spans[k][1] + TRACK_GAP for k in range(len(spans) - 1))
 
-    def _fits(self, net, pins, span, y):
+    def _fits(self, net, pins, span, y, channel=None, guard=False):
+        """True when a track of `net` at y keeps its pitch from other tracks and its stubs pass the others.
+
+        A track of the same net in another channel, or a guard track of the
+        shield net, keeps the pitch as well, because two vias on one trunk
+        would be closer than the via spacing.
+        """
         left, right = span
         for track in self.tracks:
-            if track.net == net or track.left >= right + TRACK_GAP or left >= track.right + TRACK_GAP:
+            if (track.net == net and track.channel == channel and not (guard or track.guard)) \
+                    or track.left >= right + TRACK_GAP \
+                    or left >= track.right + TRACK_GAP:
                 continue
             pitch = TRACK_PITCH * (QUIET_TRACKS if self.clash(net, track.net) else 1)
             if abs(track.y - y) < pitch:
@@ -313,7 +430,7 @@ class Router:
         """Records the track and its stubs; stubs of the net closer than a pitch share one via and a bridge."""
         self.tracks.append(Track(net, channel, y, *span))
         last = None
-        for pin in sorted(pins, key=lambda p: p.x):
+        for pin in sorted((pin for pin in pins if not pin.landing), key=lambda p: p.x):
             stub = Stub(net, pin.x, *stub_extent(pin.y, y))
             self.stubs.append(stub)
             if last and pin.x - last.x < STUB_PITCH:

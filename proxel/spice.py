@@ -61,6 +61,7 @@ ERRORS = re.compile(
     r'^Warning ?: IC on non-existent node')
 FAILED_MEASURE = re.compile(r'^\s*(?:Error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)', re.I)
 FIGURE = re.compile(r'^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$')
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.I | re.M)
 
 
 def _deck_text(deck):
@@ -72,6 +73,22 @@ def _deck_text(deck):
     return deck
 
 
+def _included(text):
+    """The texts of the files that a deck includes by absolute path."""
+    texts = []
+    for match in INCLUDE.finditer(text):
+        path = pathlib.Path(match[1])
+        if not path.is_absolute():
+            continue
+        if not path.is_file():
+            raise SpiceError(f'no included file at {path}')
+        texts.append(path.read_text())
+        # ngspice reads an included file as it stands
+        if '$ROOT' in texts[-1]:
+            raise SpiceError(f'{path} uses $ROOT, which only a deck may')
+    return texts
+
+
 def compose(deck, corner='tt', params=None, includes=()):
     if corner not in CORNERS:
         raise SpiceError(f'unknown corner {corner!r}; the spec names {", ".join(CORNERS)}')
@@ -80,12 +97,15 @@ def compose(deck, corner='tt', params=None, includes=()):
     title, _, body = text.partition('\n')
     if not title.strip() or not body.strip():
         raise SpiceError('the deck needs a title line and a body')
+    body = body.replace('$ROOT', str(ROOT))
+    included = _included(body)
 
     # a deck's own .param of a supplied name would win, being later
     supplied = ['vdd', *params]
     for name in supplied:
-        if re.search(rf'(?im)^\.param\b.*\b{re.escape(name)}\s*=', body):
-            raise SpiceError(f'the deck sets its own {name}, which the runner supplies')
+        for part in (body, *included):
+            if re.search(rf'(?im)^\.param\b.*\b{re.escape(name)}\s*=', part):
+                raise SpiceError(f'the deck sets its own {name}, which the runner supplies')
 
     lines = [title, *CORNERS[corner].header()]
     lines += [f'.param {name}={value}' for name, value in params.items()]

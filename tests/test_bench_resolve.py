@@ -1,71 +1,84 @@
 """The resolve bench measured again from its waveform, on the comparator schematic at tt."""
 
-import numpy as np
 import pytest
 
-from benchkit import BENCHES, CASES, core_netlist, require_tools
+from benchkit import BENCHES, CASES, SCHEMATIC, after_each, core_netlist, crossings, require_tools, waveform
 from proxel import spice
 
 DECK = BENCHES / 'resolve.sp'
-WAVE = 'wrdata wave.txt v(strobe) v(out) v(vdd)'
+NO_VALUE = '(?s)printed resolve_ns.*does not turn'
+RUN = 'tran 20p $&t_stop'
+WAVE = 'wrdata wave.txt v(share) v(out) v(vdd)'
+TURN = '{t_turn + t_edge/2} {vdiff/2})'
 
 
-def run(tmp_path, vdiff, case=None, wave=False):
+def run(folder, vdiff, text=None, case=None, wave=False):
     require_tools()
-    folder = tmp_path / f'run_{vdiff}'
-    folder.mkdir()
-    text = DECK.read_text()
+    folder.mkdir(parents=True)
+    text = text or DECK.read_text()
     if wave:
-        # the waveform is written before the measure, so that it exists whatever the measure finds
-        text = text.replace('let half = v(vdd)[0] / 2', f'let half = v(vdd)[0] / 2\n{WAVE}', 1)
-        assert WAVE in text, 'the bench no longer has the line the test extends'
+        # the waveform is written before the measures, so that it exists whatever they find
+        text = after_each(text, RUN, WAVE)
     deck = folder / 'resolve.sp'
     deck.write_text(text)
-    includes = [core_netlist(folder), CASES / case] if case else [BENCHES.parent / 'cells' / 'comparator.spice']
+    if case is None:
+        includes = [SCHEMATIC]
+    else:
+        wrapper = folder / 'wrapper.spice'
+        wrapper.write_text(case)
+        includes = [core_netlist(folder), wrapper]
     figures = spice.run(deck, 'tt', {'vcm': 2.25, 'vdiff': vdiff}, includes, workdir=folder, expect=['resolve_ns'])
-    return figures['resolve_ns'], folder
-
-
-def crossings(t, v, level, rising):
-    """Times where v crosses level in one direction, by linear interpolation."""
-    above = v > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    return figures['resolve_ns']
 
 
 def from_waveform(folder, rising):
-    data = np.loadtxt(folder / 'wave.txt')
-    t, strobe, out, vdd = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    """SHARE's second fall to OUT's last crossing at half VDD, which must be its only one after that fall."""
+    time, (share, out, vdd) = waveform(folder / 'wave.txt', 3)
     half = vdd[0] / 2
-    strobe_edge = crossings(t, strobe, half, True)[1]
-    out_edges = crossings(t, out, half, rising)
-    out_edge = out_edges[out_edges > 25e-9][0]
-    # OUT must not cross the other way after the second strobe: that would be a glitch the bench ignores
-    assert not np.any(crossings(t, out, half, not rising) > strobe_edge)
-    return (out_edge - strobe_edge) * 1e9
+    sample = crossings(time, share, half, False)[1]
+    edges = crossings(time, out, half, rising)
+    edges = edges[edges > sample]
+    assert len(edges) == 1, 'OUT crosses more than once after the sampling instant'
+    assert not any(crossings(time, out, half, not rising) > sample), 'OUT turns back after its decision'
+    return (edges[0] - sample) * 1e9
 
 
 @pytest.mark.parametrize('vdiff, rising', [(0.005, True), (-0.005, False)])
 def test_second_method_agrees(tmp_path, vdiff, rising):
-    measured, folder = run(tmp_path, vdiff, wave=True)
-    assert measured == pytest.approx(from_waveform(folder, rising), abs=0.02)
+    measured = run(tmp_path / 'run', vdiff, wave=True)
+    assert measured == pytest.approx(from_waveform(tmp_path / 'run', rising), abs=0.02)
 
 
-def test_a_wrong_decision_gives_no_value(tmp_path):
-    for vdiff in (0.005, -0.005):
-        with pytest.raises(spice.SpiceError, match='resolve'):
-            run(tmp_path, vdiff, case='swapped_inputs.spice')
+@pytest.mark.parametrize('vdiff', [0.005, -0.005])
+def test_wrong_decisions_give_no_value(tmp_path, vdiff):
+    # both decisions are wrong, so OUT already holds the second one's state at the second sampling instant
+    with pytest.raises(spice.SpiceError, match=NO_VALUE):
+        run(tmp_path / 'run', vdiff, case=(CASES / 'swapped_inputs.spice').read_text())
+
+
+def test_second_decision_that_does_not_turn_out_gives_no_value(tmp_path):
+    # the input keeps the first conversion's sign, so the first decision is right and the second is not
+    text = DECK.read_text()
+    assert TURN in text, 'the bench no longer has the line the test changes'
+    with pytest.raises(spice.SpiceError, match=NO_VALUE):
+        run(tmp_path / 'run', 0.005, text=text.replace(TURN, '{t_turn + t_edge/2} {-vdiff/2})'))
+
+
+def test_missing_decision_gives_no_value(tmp_path):
+    with pytest.raises(spice.SpiceError, match=NO_VALUE):
+        run(tmp_path / 'run', 0.005, case=(CASES / 'unstrobed.spice').read_text())
 
 
 def test_missing_deck_fails(tmp_path):
     require_tools()
     with pytest.raises(spice.SpiceError, match='no deck'):
-        spice.run(tmp_path / 'absent.sp', 'tt', {'vcm': 2.25, 'vdiff': 0.005}, expect=['resolve_ns'])
+        spice.run(tmp_path / 'absent.sp', 'tt', {'vcm': 2.25, 'vdiff': 0.005}, [SCHEMATIC], expect=['resolve_ns'])
 
 
 def test_garbled_deck_fails(tmp_path):
+    # the run stops before the second strobe
     garbled = tmp_path / 'garbled.sp'
-    garbled.write_text(DECK.read_text().replace('tran 10p 39n', 'tran 10p'))
+    garbled.write_text(DECK.read_text().replace(RUN, 'tran 20p 20n'))
     with pytest.raises(spice.SpiceError):
-        spice.run(garbled, 'tt', {'vcm': 2.25, 'vdiff': 0.005}, [BENCHES.parent / 'cells' / 'comparator.spice'],
-                  workdir=tmp_path / 'g', expect=['resolve_ns'])
+        spice.run(garbled, 'tt', {'vcm': 2.25, 'vdiff': 0.005}, [SCHEMATIC], workdir=tmp_path / 'g',
+                  expect=['resolve_ns'])

@@ -1,10 +1,13 @@
-"""Track assignment and row placement."""
+"""Track assignment, row placement and the drawing of small blocks and the comparator."""
 
 import klayout.db as db
 import pytest
 
-from proxel import place, route
-from proxel.route import Pin, Router
+from proxel import layout as lay
+from proxel import pdk, place, route
+from proxel.blocks import comparator
+from proxel.build import load_sizes
+from proxel.route import Pin, Router, Track
 
 
 def router(pins, ranges=((0, 20000),), width=20000, **options):
@@ -89,6 +92,39 @@ def test_pair_that_is_no_mirror_image_gets_no_shields():
     assert [t.y for t in tracks if t.net == 'GND' and t.channel == 0] == [2000]
 
 
+def router_with(track):
+    """A router that has placed `track` and nothing else."""
+    placed = router([])
+    placed.tracks, placed.stubs, placed.obstacles = [track], [], []
+    return placed
+
+
+KEPT = {'other channel': (Track('A', 1, 5000, 0, 4000), 'A', False),
+        'guard placed': (Track('GND', 0, 5000, 0, 4000, guard=True), 'GND', False),
+        'guard to place': (Track('GND', 0, 5000, 0, 4000), 'GND', True)}
+
+
+@pytest.mark.parametrize('case', KEPT)
+@pytest.mark.parametrize('distance, fits', [(route.TRACK_PITCH - route.GRID, False), (route.TRACK_PITCH, True)])
+def test_own_net_keeps_the_pitch_in_another_channel_and_beside_a_guard(case, distance, fits):
+    track, net, guard = KEPT[case]
+    assert router_with(track)._fits(net, [], (0, 4000), 5000 + distance, channel=0, guard=guard) is fits
+
+
+def test_own_net_in_the_same_channel_needs_no_pitch():
+    placed = router_with(Track('A', 0, 5000, 0, 4000))
+    assert placed._fits('A', [], (0, 4000), 5000 + route.TRACK_PITCH - route.GRID, channel=0)
+
+
+@pytest.mark.parametrize('xs', [(2000, 6000), (13000, 17000)])
+def test_balanced_track_reaches_as_far_on_both_sides_of_the_centre(xs):
+    pins = [Pin('SHARE', x, 1000, 0) for x in xs]
+    tracks, _, _, _ = router(pins, balanced={'SHARE'}).route()
+    track = next(t for t in tracks if t.net == 'SHARE')
+    assert 10000 - track.left == track.right - 10000
+    assert track.left <= min(xs) and max(xs) <= track.right
+
+
 # stubs
 
 def crossing(distance):
@@ -150,6 +186,29 @@ def test_no_level_left_is_an_error_naming_the_channel():
     assert raised.value.channel == 1
 
 
+def mirrored_crossing(distance):
+    """A mirrored pair whose tracks overlap, so B takes the level above A.
+
+    At x = 15000 B's stub rises from the lower row past A's level while A's
+    stub comes down from the upper row `distance` to the left.
+    """
+    return [Pin('A', 5000, 1000, 0), Pin('A', 15000 - distance, 9000, 0),
+            Pin('B', 15000, 1000, 0), Pin('B', 5000 + distance, 9000, 0)]
+
+
+def test_stubs_of_a_mirrored_pair_pass_each_other_one_pitch_apart():
+    tracks, _, _, _ = router(mirrored_crossing(route.STUB_PITCH), ranges=((2000, 8000),),
+                             pairs=[('A', 'B')]).route()
+    assert level(tracks, 'B') - level(tracks, 'A') == route.TRACK_PITCH
+
+
+@pytest.mark.parametrize('distance', [0, route.STUB_PITCH - route.GRID])
+def test_stubs_of_a_mirrored_pair_never_overlap_each_other(distance):
+    with pytest.raises(route.RouteError) as raised:
+        router(mirrored_crossing(distance), ranges=((2000, 8000),), pairs=[('A', 'B')]).route()
+    assert raised.value.channel == 0
+
+
 # trunks
 
 def in_two_channels(nets):
@@ -185,6 +244,14 @@ def test_net_paired_with_itself_lies_on_the_centre_line():
     pins = in_two_channels({'STROBE': 13000})
     _, _, _, trunks = router(pins, RANGES, pairs=[('STROBE', 'STROBE')]).route()
     assert trunks['STROBE'][0] == 10000
+
+
+def test_net_paired_with_itself_takes_the_centre_before_a_sensitive_net():
+    # OP wants the centre line too, and a sensitive net is otherwise placed first
+    pins = in_two_channels({'OP': 10000, 'STROBE': 13000})
+    _, _, _, trunks = router(pins, RANGES, pairs=[('STROBE', 'STROBE')], sensitive={'OP'}).route()
+    assert trunks['STROBE'][0] == 10000
+    assert abs(trunks['OP'][0] - 10000) >= route.TRUNK_PITCH
 
 
 def test_trunks_lie_on_the_drawing_grid():
@@ -238,3 +305,107 @@ def test_stacked_rows_keep_their_gaps(reaches):
     assert extents[0][0] == 100
     assert extents[1][0] - extents[0][1] == 700
     assert height == extents[1][1] + 200
+
+
+# drawn blocks
+
+def block(kinds, nwell_rows):
+    """Two MOS devices a row, one row of each kind in `kinds`, bottom first.
+
+    The layout is returned with the cell, because the cell is destroyed with
+    the layout once nothing holds it.
+    """
+    layout = pdk.new_layout()
+    builder = lay.Builder(layout, 'wells')
+    for index, kind in enumerate(kinds):
+        make = lay.nmos if kind == 'nmos' else lay.pmos
+        builder.row([make(f'M{index}A', f'D{index}', f'G{index}', 'S', 1.0, 0.45),
+                     make(f'M{index}B', 'S', f'G{index}', f'D{index}', 1.0, 0.45)])
+    return layout, builder.build(nwell_rows=nwell_rows)
+
+
+def outlines(cell, pcell):
+    return [inst.bbox() for inst in cell.each_inst() if inst.cell.basic_name() == pcell]
+
+
+def top_shapes(cell, spec):
+    return list(cell.shapes(cell.layout().layer(*spec)).each())
+
+
+@pytest.mark.parametrize('kinds, nwell_rows', [(('nmos', 'pmos'), (1,)), (('pmos', 'nmos'), (0,))])
+def test_nwell_clears_the_nmos_row_by_the_well_spacing(kinds, nwell_rows):
+    _, cell = block(kinds, nwell_rows)
+    wells = [shape.bbox() for shape in top_shapes(cell, lay.NWELL)]
+    nmos = db.Region(outlines(cell, 'nmosHV')).bbox()
+    assert len(wells) == 1
+    assert max(nmos.bottom - wells[0].top, wells[0].bottom - nmos.top) >= lay.NWELL_SPACE
+
+
+def test_neighbouring_pmos_rows_share_one_nwell():
+    _, cell = block(('pmos', 'pmos'), (0, 1))
+    wells = [shape.bbox() for shape in top_shapes(cell, lay.NWELL)]
+    assert len(wells) == 1
+    assert all(box.inside(wells[0]) for box in outlines(cell, 'pmosHV'))
+
+
+@pytest.fixture(scope='module')
+def drawn_comparator():
+    """The comparator's layout and cell, with the router and result of its last routing attempt."""
+    attempts = []
+    routed = Router.route
+
+    def record(self):
+        result = routed(self)
+        attempts.append((self, result))
+        return result
+
+    layout = pdk.new_layout()
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(Router, 'route', record)
+        cell, _ = comparator.build(layout, load_sizes()['comparator'])
+    final, (_, _, _, trunks) = attempts[-1]
+    return layout, cell, final, trunks
+
+
+def test_only_guarded_capacitors_get_a_ring_and_a_ground_plate(drawn_comparator):
+    # CA and CB are guarded and made at the sample size, CCA and CCB are not
+    _, cell, final, _ = drawn_comparator
+    assert len([pin for pin in final.pins if pin.net == 'GND' and pin.landing]) == 2
+    sample = lay.fmt(load_sizes()['comparator']['caps']['sample'])
+    mims = [(inst.bbox(), inst.cell.pcell_parameters_by_name()['w'] == sample) for inst in cell.each_inst()
+            if inst.cell.basic_name() == 'cmim']
+    assert sorted(guarded for _, guarded in mims) == [False, False, True, True]
+    for spec in (lay.METAL5, lay.METAL4):
+        frames = [shape.bbox() for shape in top_shapes(cell, spec) if shape.is_polygon() and shape.polygon.holes()]
+        assert len(frames) == 2
+        for mim, guarded in mims:
+            assert any(mim.inside(frame) for frame in frames) is guarded
+
+
+def test_ring_corner_vias_keep_the_corner_clearance(drawn_comparator):
+    _, cell, _, _ = drawn_comparator
+    corners = []
+    for inst in cell.each_inst():
+        parameters = inst.cell.pcell_parameters_by_name()
+        if inst.cell.basic_name() == 'via_stack' and parameters['b_layer'] == 'Metal4' \
+                and parameters['t_layer'] == 'Metal5':
+            corners.append(inst.trans.disp)
+    assert corners
+    for index, corner in enumerate(corners):
+        for other in corners[index + 1:]:
+            assert abs(corner.x - other.x) >= lay.CORNER_CLEARANCE or abs(corner.y - other.y) >= lay.CORNER_CLEARANCE
+
+
+SENSITIVE_PAIRS = [pair for pair in comparator.PAIRS if set(pair) <= set(comparator.SENSITIVE)]
+
+
+@pytest.mark.parametrize('left, right', SENSITIVE_PAIRS)
+def test_sensitive_pair_trunks_of_the_comparator_mirror_about_the_centre(drawn_comparator, left, right):
+    _, cell, final, trunks = drawn_comparator
+    assert (left in trunks) == (right in trunks)
+    if left not in trunks:
+        return
+    assert trunks[left][0] + trunks[right][0] == 2 * route.snap(final.width // 2)
+    drawn = {shape.bbox() for shape in top_shapes(cell, lay.METAL4) if shape.is_box()}
+    for x, bottom, top in (trunks[left], trunks[right]):
+        assert db.Box(x - route.PAD, bottom - 150, x + route.PAD, top + 150) in drawn

@@ -5,6 +5,17 @@ import pytest
 from proxel import spice
 
 DECK = 'title line\nR1 a 0 1k\n.end\n'
+PHASES = spice.ROOT / 'benches' / 'phases.sp'
+ROOTED = '''phases from the project
+.include "$ROOT/benches/phases.sp"
+R1 share 0 1k
+.control
+tran 50p 13n
+meas tran share_high find v(share) at=12n
+meas tran share_low find v(share) at=13n
+.endc
+.end
+'''
 
 
 def test_corner_header_and_parameters():
@@ -73,3 +84,31 @@ def test_line_count_limit_stops_a_run(tmp_path):
     deck = 'loop\n.control\nrepeat 100000\necho looping\nend\n.endc\n.end\n'
     with pytest.raises(spice.SpiceError, match='stopped after 50 lines'):
         spice.run(deck, 'tt', workdir=tmp_path, timeout_count=50)
+
+
+def test_deck_with_a_root_include_runs(tmp_path):
+    figures = spice.run(ROOTED, 'tt', workdir=tmp_path, expect=['share_high', 'share_low'])
+    assert figures['share_high'] == pytest.approx(spice.CORNERS['tt'].vdd)
+    assert figures['share_low'] == pytest.approx(0, abs=1e-6)
+    assert f'.include "{PHASES}"' in (tmp_path / 'deck.sp').read_text()
+
+
+def test_missing_root_include_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match='no included file'):
+        spice.run(ROOTED.replace('phases.sp', 'absent.sp'), 'tt', workdir=tmp_path)
+
+
+def test_included_file_that_sets_a_supplied_parameter_fails(tmp_path):
+    included = tmp_path / 'sets_vcm.sp'
+    included.write_text('.param vcm=1.0\n')
+    deck = f'title\n.include "{included}"\n.end\n'
+    with pytest.raises(spice.SpiceError, match='vcm'):
+        spice.compose(deck, 'tt', {'vcm': 1.2})
+    assert spice.compose(deck, 'tt', {'vdiff': 0.005})
+
+
+def test_included_file_with_root_fails(tmp_path):
+    included = tmp_path / 'nested.sp'
+    included.write_text('.include "$ROOT/benches/phases.sp"\n')
+    with pytest.raises(spice.SpiceError, match=r'\$ROOT'):
+        spice.compose(f'title\n.include "{included}"\n.end\n', 'tt')

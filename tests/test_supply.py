@@ -4,27 +4,49 @@ import re
 
 import pytest
 
-from benchkit import BENCHES, CASES, SCHEMATIC, core_netlist, require_tools
+from benchkit import BENCHES, CASES, PHASES, SCHEMATIC, after_each, core_netlist, number, phases, require_tools
 from proxel import characterise, spice
 from proxel.blocks import comparator
 
 DECK = BENCHES / 'supply.sp'
-POINT = {'vcm': 2.25, 'vdiff': 0.02}
-# the bench's bias branch: 5 uA into a diode of the tail's size
-TAIL_UA = 5.0
+POINT = {'vcm': 2.25}
+AVERAGE = '  meas tran iavg avg i(vdd) from=$&from to=$&t_stop'
+# the pixel's bias: 5 uA into one 2/1 unit
+BIAS = ['Ibias vbias vb 5u', 'XMB vb vb 0 0 sg13_hv_nmos w=2u l=1u']
+TAIL_NODES = {'stage1': 'T1', 'stage2': 'T2'}
+SIGN_SOURCES = ('Vhalfp inp shield', 'Vhalfn cm inn')
 
 
-def run(tmp_path, deck, name):
-    require_tools()
-    folder = tmp_path / name
-    folder.mkdir()
-    return spice.run(deck, 'tt', POINT, [SCHEMATIC], workdir=folder, expect=['icomp_ua'])
+def tails():
+    """Each preamplifier stage's tail devices from the schematic, with their width and length in um."""
+    found = {'stage1': [], 'stage2': []}
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].upper().startswith('X') and words[2] == 'VB':
+            size = dict(word.split('=') for word in words if '=' in word)
+            group = comparator.supply_group([words[1], words[3]])
+            found[group].append((words[0].lower(), number(size['w']) * 1e6, number(size['l']) * 1e6))
+    assert all(found.values()), f'{SCHEMATIC} lacks a stage tail on VB'
+    return found
 
 
 @pytest.fixture(scope='module')
 def split(tmp_path_factory):
+    """The split run, with each tail device's average drain current beside the groups."""
     require_tools()
-    return characterise.supply_split('tt', **POINT, workdir=tmp_path_factory.mktemp('split'))
+    folder = tmp_path_factory.mktemp('split')
+    netlist = folder / 'split.spice'
+    netlist.write_text(characterise.split_supply(SCHEMATIC.read_text()))
+    names = [name for devices in tails().values() for name, _, _ in devices]
+    text = characterise.split_deck(DECK.read_text())
+    text = text.replace('.control', '.save all ' + ' '.join(f'@n.x1.{name}.nsg13_hv_nmos[ids]' for name in names)
+                        + '\n\n.control', 1)
+    averages = [f'  meas tran tail_{name} avg @n.x1.{name}.nsg13_hv_nmos[ids] from=$&from to=$&t_stop'
+                for name in names]
+    averages += [f'  meas tran node_{node} avg v(x1.{node}) from=$&from to=$&t_stop' for node in TAIL_NODES.values()]
+    text = after_each(text, AVERAGE, '\n'.join(averages))
+    expect = [f'tail_{name}' for name in names] + [f'node_{node}' for node in TAIL_NODES.values()]
+    return spice.run(text, 'tt', POINT, [netlist], workdir=folder, expect=characterise.SPLIT_FIGURES + tuple(expect))
 
 
 def test_groups_add_up_to_the_total(split):
@@ -32,43 +54,98 @@ def test_groups_add_up_to_the_total(split):
     assert groups == pytest.approx(split['icomp_ua'], rel=0.01)
 
 
-def test_preamplifier_draws_its_tail_current(split):
-    # the tail mirrors the bench's 5 uA; the latch's gate charge through the loads adds a little
-    assert split['split_preamp_ua'] == pytest.approx(TAIL_UA, rel=0.1)
+@pytest.mark.parametrize('stage', ['stage1', 'stage2'])
+def test_stage_group_is_its_tail(split, stage):
+    # the loads carry exactly the tail's current; the auto-zero switches' wells add only displacement current
+    tail = sum(split[f'tail_{name}'] for name, _, _ in tails()[stage]) * 1e6
+    assert split[f'split_{stage}_ua'] == pytest.approx(tail, rel=0.02)
 
 
-def half_rate(text):
-    """The bench at 20 MHz: every period, pulse width and time doubled, the first strobe at 24 ns."""
-    edits = [
-        ('PULSE(0 {vdd} 11.95n 100p 100p 0.9n 12.5n)', 'PULSE(0 {vdd} 23.95n 100p 100p 0.9n 25n)'),
-        ('{vdiff/2} 1n 100p 100p 12.4n 25n)', '{vdiff/2} 1n 100p 100p 24.9n 50n)'),
-        ('tran 10p 105n', 'tran 10p 210n'),
-        ('let at = k * 12.5n + 17n', 'let at = k * 25n + 29n'),
-        ('from=50n to=100n', 'from=100n to=200n'),
-    ]
+def mirrored(folder, stage, drain):
+    """DC current of a stage's tail devices on the pixel's bias unit, with their drains held at drain."""
+    names = {name for name, _, _ in tails()[stage]}
+    devices = [line.split() for line in SCHEMATIC.read_text().splitlines()
+               if line.split()[:1] and line.split()[0].lower() in names]
+    lines = ['tail current of one stage at its own drain voltage', 'Vbias vbias 0 {vdd}', *BIAS,
+             f'Vtail tail 0 {drain}']
+    lines += [' '.join([words[0], 'tail', 'vb', '0', '0', *words[5:]]) for words in devices]
+    lines += ['.control', 'op', 'let mirrored_ua = -1e6 * i(vtail)', 'print mirrored_ua', '.endc', '.end']
+    return spice.run('\n'.join(lines) + '\n', 'tt', {}, [], workdir=folder, expect=['mirrored_ua'])['mirrored_ua']
+
+
+def test_bench_biases_as_the_pixel():
+    lines = DECK.read_text().splitlines()
+    assert all(line in lines for line in BIAS), 'the bench no longer biases VB as the pixel does'
+
+
+@pytest.mark.parametrize('stage', ['stage1', 'stage2'])
+def test_stage_draws_its_mirrored_tail_current(split, tmp_path, stage):
+    # the hv NMOS carries more current per um at 0.8 and 1.6 um than the 2 um bias unit, and the tail sits at
+    # about twice the diode's drain voltage, so the mirror is simulated rather than taken from the width ratio
+    expected = mirrored(tmp_path, stage, split[f'node_{TAIL_NODES[stage].lower()}'])
+    assert split[f'split_{stage}_ua'] == pytest.approx(expected, rel=0.01)
+
+
+def half_rate(folder):
+    """The split bench at 20 MHz: the period and the sampling instant doubled, every other edge where it was."""
+    text = PHASES.read_text()
+    edits = [('t_period=12.5n', 't_period=25n'), ('t_sample=12.5n', 't_sample=25n')]
     for old, new in edits:
-        assert old in text, f'the bench no longer has {old!r}'
+        assert old in text, f'{PHASES} no longer has {old}'
         text = text.replace(old, new)
-    return text
+    phases_path = folder / 'phases.sp'
+    phases_path.write_text(text)
+    deck = characterise.split_deck(DECK.read_text())
+    assert '$ROOT/benches/phases.sp' in deck, 'the bench no longer includes the phases'
+    return deck.replace('$ROOT/benches/phases.sp', str(phases_path))
 
 
-def test_switched_share_agrees_with_a_run_at_half_the_rate(tmp_path, split):
-    # the static part stays and the switched part halves at 20 MHz, so twice the difference is the switched
-    # current at 40 MHz; it is compared with the latch and output groups of the split
-    full = run(tmp_path, DECK.read_text(), 'full')['icomp_ua']
-    half = run(tmp_path, half_rate(DECK.read_text()), 'half')['icomp_ua']
-    switched = 2 * (full - half)
-    assert switched == pytest.approx(split['split_latch_ua'] + split['split_output_ua'], rel=0.2)
-    assert full - switched == pytest.approx(split['split_preamp_ua'], rel=0.2)
+def test_switched_groups_halve_at_half_the_rate(split, tmp_path):
+    # the tails draw the same at 20 MHz; the latch, the output and the drivers draw their charge once a period
+    require_tools()
+    netlist = tmp_path / 'split.spice'
+    netlist.write_text(characterise.split_supply(SCHEMATIC.read_text()))
+    half = spice.run(half_rate(tmp_path), 'tt', POINT, [netlist], workdir=tmp_path / 'run',
+                     expect=characterise.SPLIT_FIGURES)
+    for group in ('stage1', 'stage2'):
+        assert half[f'split_{group}_ua'] == pytest.approx(split[f'split_{group}_ua'], rel=0.02), group
+    for group in ('latch', 'output', 'drivers'):
+        assert half[f'split_{group}_ua'] == pytest.approx(split[f'split_{group}_ua'] / 2, rel=0.05), group
+
+
+def signs_source(text, signs):
+    """The bench with the input's sign given conversion by conversion."""
+    times = phases()
+    period, start, edge = times['t_period'], times['t_pre'], times['t_edge']
+    points = [f'0 {{{signs[0]}*v_in/2}}']
+    for k in range(1, len(signs)):
+        points += [f'{k * period + start - edge / 2:.4e} {{{signs[k - 1]}*v_in/2}}',
+                   f'{k * period + start + edge / 2:.4e} {{{signs[k]}*v_in/2}}']
+    lines = text.splitlines()
+    for prefix in SIGN_SOURCES:
+        index = next((k for k, line in enumerate(lines) if line.startswith(prefix)), None)
+        assert index is not None, f'the bench no longer has {prefix!r}'
+        lines[index] = f'{prefix} PWL({" ".join(points)})'
+    return '\n'.join(lines) + '\n'
+
+
+def run(folder, text, case=None):
+    require_tools()
+    folder.mkdir(parents=True)
+    includes = [core_netlist(folder), CASES / case] if case else [SCHEMATIC]
+    return spice.run(text, 'tt', POINT, includes, workdir=folder, expect=['icomp_ua'])
+
+
+def test_one_wrong_decision_gives_no_value(tmp_path):
+    # the fourth conversion repeats the third one's sign, which the bench reads as a wrong decision
+    text = signs_source(DECK.read_text(), [1, -1, 1, 1, 1])
+    with pytest.raises(spice.SpiceError, match=r'(?s)printed icomp_ua.*supply: 1(\.0+(e\+0+)?)? wrong'):
+        run(tmp_path / 'run', text)
 
 
 def test_wrong_decisions_give_no_value(tmp_path):
-    require_tools()
-    folder = tmp_path / 'swapped'
-    folder.mkdir()
-    with pytest.raises(spice.SpiceError, match='icomp_ua'):
-        spice.run(DECK, 'tt', POINT, [core_netlist(folder), CASES / 'swapped_inputs.spice'], workdir=folder,
-                  expect=['icomp_ua'])
+    with pytest.raises(spice.SpiceError, match=r'(?s)printed icomp_ua.*supply: 5(\.0+(e\+0+)?)? wrong'):
+        run(tmp_path / 'run', DECK.read_text(), case='swapped_inputs.spice')
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -94,22 +171,48 @@ def test_device_of_no_group_fails():
         characterise.split_supply(text)
 
 
+def test_group_outside_the_list_fails():
+    with pytest.raises(spice.SpiceError, match='no supply group'):
+        characterise.split_supply(SCHEMATIC.read_text(), group=lambda nets: 'preamp')
+
+
 def test_split_puts_each_group_behind_its_source():
     text = characterise.split_supply(SCHEMATIC.read_text())
-    assert re.search(r'^XRP OP GND VDD_preamp VDD_preamp sg13_hv_pmos', text, re.M)
+    assert re.search(r'^XPD1A DA1 DA1 VDD_stage1 VDD_stage1 sg13_hv_pmos', text, re.M)
+    assert re.search(r'^XPX2B DB2 DA2 VDD_stage2 VDD_stage2 sg13_hv_pmos', text, re.M)
     assert re.search(r'^XLR1 Q1 STROBE VDD_latch VDD_latch ', text, re.M)
     assert re.search(r'^XIP1 S1 Q1 VDD_output VDD_output ', text, re.M)
+    assert re.search(r'^XDSAP SD_A ZN_A VDD_drivers VDD_drivers ', text, re.M)
+    assert re.search(r'^XDZBP Z_B SHARE_N VDD_drivers VDD_drivers ', text, re.M)
     for name in characterise.SUPPLY_GROUPS:
         assert f'Vsplit_{name} VDD VDD_{name} 0' in text
 
 
 @pytest.mark.parametrize('nets, group', [
-    (['OP', 'VDD'], 'preamp'),
-    (['VDD', 'on'], 'preamp'),
+    (['DA1', 'VDD'], 'stage1'),
+    (['VDD', 't1'], 'stage1'),
+    (['DB2', 'VDD'], 'stage2'),
+    (['VDD', 'T2'], 'stage2'),
     (['q1', 'VDD'], 'latch'),
     (['VDD', 'P2'], 'latch'),
+    (['SD_A', 'VDD'], 'drivers'),
+    (['VDD', 'zn_b'], 'drivers'),
     (['S1', 'VDD'], 'output'),
     (['OUT', 'x1'], 'output'),
 ])
 def test_group_follows_the_channel_nets(nets, group):
     assert comparator.supply_group(nets) == group
+
+
+def test_split_is_printed_at_every_corner(monkeypatch, capsys):
+    def split(corner, netlist):
+        return {name: 10.0 * index + characterise.CORNERS.index(corner)
+                for index, name in enumerate(characterise.SPLIT_FIGURES)}
+
+    monkeypatch.setattr(characterise, 'supply_split', split)
+    characterise.main(['characterise', 'supply', str(SCHEMATIC)])
+    head, *rows = capsys.readouterr().out.splitlines()
+    assert head.split() == ['corner', *characterise.SPLIT_FIGURES]
+    assert [row.split() for row in rows] == [
+        [corner, *(f'{10.0 * index + number:.2f}' for index in range(len(characterise.SPLIT_FIGURES)))]
+        for number, corner in enumerate(characterise.CORNERS)]

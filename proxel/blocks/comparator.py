@@ -1,108 +1,199 @@
-"""Preamplifier, StrongARM latch and NOR latch."""
+"""Auto-zeroed sampling comparator: two preamplifier stages, StrongARM latch and NOR latch."""
 
 from proxel import layout as lay
 from proxel.primitives import matched_pair
 
-PORTS = ["INP", "INN", "VB", "STROBE", "OUT", "VDD", "GND"]
+PORTS = ["INP", "INN", "VB", "SHARE", "SHARE_N", "STROBE", "OUT", "VDD", "GND"]
 
-# INP and INN come from the shield tap and VREF below the comparator on Metal3, the rest from above on Metal4;
-# OUTB's trunk also runs to the top, as the mirror image of OUT's, to load Q1 and Q2 alike
-TOP_PORTS = ["STROBE", "VB", "OUT", "VDD", "GND"]
+# side A carries the sampling capacitor CA, whose switched plate TA follows INP during EVAL and moves to INN
+# at the sampling instant; side B carries CB, whose plate TB stays on INN through an identical pair of switches
+SIDES = {
+    "A": {"top": "TA", "gate1": "GA1", "drain1": "DA1", "gate2": "GA2", "drain2": "DA2"},
+    "B": {"top": "TB", "gate1": "GB1", "drain1": "DB1", "gate2": "GB2", "drain2": "DB2"},
+}
 
-# the preamplifier's outputs sit on about 200 kOhm; a femtofarad from a rail-to-rail node shifts them by millivolts
-SENSITIVE = ["OP", "ON"]
-NOISY = ["STROBE", "LS", "P1", "P2", "Q1", "Q2", "S1", "R1", "OUT", "OUTB", "x1", "x2"]
+# the preamplifier inputs float from the sampling instant to the strobe; a fF from a rail-to-rail node is millivolts
+SENSITIVE = ["GA1", "GB1", "GA2", "GB2", "DA1", "DB1", "DA2", "DB2"]
+NOISY = ["SHARE", "SHARE_N", "SD_A", "SD_B", "SDN_A", "SDN_B", "Z_A", "Z_B", "ZN_A", "ZN_B", "STROBE", "LS", "P1", "P2", "Q1", "Q2", "S1", "R1",
+         "OUT", "OUTB", "PS", "PR", "INP", "TA"]
 
-# left and right nets, placed as mirror images; an unequal load on the two sides is an offset
-# the rails pair for their trunks only, because both are ac ground, and STROBE pairs with itself to lie on the centre line
-PAIRS = [("GND", "VDD"), ("ON", "OP"), ("x2", "x1"), ("S1", "R1"), ("OUTB", "OUT"), ("P1", "P2"), ("Q1", "Q2"),
-         ("STROBE", "STROBE")]
+PAIRS = [("GND", "VDD"), ("GA1", "GB1"), ("DA1", "DB1"), ("GA2", "GB2"), ("DA2", "DB2"), ("TA", "TB"),
+         ("SD_A", "SD_B"), ("SDN_A", "SDN_B"), ("Z_A", "Z_B"), ("ZN_A", "ZN_B"), ("P2", "P1"), ("Q2", "Q1"),
+         ("R1", "S1"), ("OUT", "OUTB"),         ("PR", "PS"), ("STROBE", "STROBE")]
+
+# guard tracks on both outer sides where a pair takes two levels, so that both nets see the same neighbours
+SHIELDED = [("GA1", "GB1"), ("DA1", "DB1"), ("GA2", "GB2"), ("DA2", "DB2"), ("P2", "P1"), ("Q2", "Q1")]
+
+# single nets that swing at the sampling instant; their tracks reach as far on side B as on side A
+BALANCED = ["SHARE", "SHARE_N"]
 
 # supply groups, by the nets on a device's channel terminals (never its gate)
-PREAMP_NETS = {"OP", "ON", "TAIL"}
+STAGE1_NETS = {"DA1", "DB1", "T1"}
+STAGE2_NETS = {"DA2", "DB2", "T2"}
 LATCH_NETS = {"P1", "P2", "Q1", "Q2", "LS"}
+DRIVER_NETS = {"SD_A", "SD_B", "SDN_A", "SDN_B", "Z_A", "Z_B", "ZN_A", "ZN_B"}
+SUPPLY_GROUPS = ("stage1", "stage2", "latch", "output", "drivers")
 
 
 def supply_group(channel_nets):
     """The part of the comparator that a device drawing from VDD belongs to."""
     nets = {net.upper() for net in channel_nets} - {"VDD", "GND"}
-    if nets & PREAMP_NETS:
-        return "preamp"
-    if nets & LATCH_NETS:
-        return "latch"
+    for name, group in (("stage1", STAGE1_NETS), ("stage2", STAGE2_NETS), ("latch", LATCH_NETS),
+                        ("drivers", DRIVER_NETS)):
+        if nets & group:
+            return name
     return "output"
 
 
+def transmission_gate(name, a, b, on, off, sizes):
+    """NMOS gated by `on` and PMOS gated by `off` between a and b."""
+    return [lay.nmos(f"{name}N", a, on, b, sizes["n_w"], sizes["n_l"]),
+            lay.pmos(f"{name}P", a, off, b, sizes["p_w"], sizes["p_l"])]
+
+
+def pair_units(index, sizes):
+    """The pair's units, side A's first, so that the mirrored row holds side A left of the centre line."""
+    a, b = SIDES["A"], SIDES["B"]
+    tail, gate, drain = f"T{index}", f"gate{index}", f"drain{index}"
+    units = matched_pair.units(f"M{index}", "nmos", {"d": a[drain], "g": a[gate], "s": tail},
+                               {"d": b[drain], "g": b[gate], "s": tail}, sizes["pair_w"], sizes["pair_l"], 2,
+                               sizes["pair_units"])
+    return sorted(units, key=lambda unit: unit.nets["g"] != a[gate])
+
+
+def stage_loads(index, sizes):
+    """Diode and cross-coupled PMOS loads of one stage, side A first."""
+    a, b = SIDES["A"], SIDES["B"]
+    drain = f"drain{index}"
+    return [lay.pmos(f"PD{index}A", a[drain], a[drain], "VDD", sizes["load_w"], sizes["load_l"]),
+            lay.pmos(f"PX{index}A", a[drain], b[drain], "VDD", sizes["cross_w"], sizes["cross_l"]),
+            lay.pmos(f"PX{index}B", b[drain], a[drain], "VDD", sizes["cross_w"], sizes["cross_l"]),
+            lay.pmos(f"PD{index}B", b[drain], b[drain], "VDD", sizes["load_w"], sizes["load_l"])]
+
+
+def capacitors(sizes):
+    sample, coupling = sizes["sample"], sizes["coupling"]
+    a, b = SIDES["A"], SIDES["B"]
+    # the top plate (TopMetal1) comes first and takes the driven side; the Metal5 plate takes the floating input
+    return [lay.cmim("CA", a["top"], a["gate1"], sample, sample),
+            lay.cmim("CB", b["top"], b["gate1"], sample, sample),
+            lay.cmim("CCA", a["drain1"], a["gate2"], coupling, coupling),
+            lay.cmim("CCB", b["drain1"], b["gate2"], coupling, coupling)]
+
+
 def devices(sizes):
-    pre = sizes["preamp"]
-    latch = sizes["latch"]
-    sr = sizes["sr"]
+    """Rows of MOS devices, bottom first, and the capacitors."""
     n, p = lay.nmos, lay.pmos
+    sw, delay, latch, sr = sizes["switches"], sizes["delay"], sizes["latch"], sizes["sr"]
+    sample = {"n_w": sw["sample_n_w"], "p_w": sw["sample_p_w"], "n_l": sw["n_l"], "p_l": sw["p_l"]}
+    one, two = sizes["stage1"], sizes["stage2"]
 
-    # preamplifier, pair in common centroid between the two halves of the tail
-    pair = matched_pair.row("M", "nmos", {"d": "OP", "g": "INP", "s": "TAIL"}, {"d": "ON", "g": "INN", "s": "TAIL"},
-                            pre["pair_w"], pre["pair_l"], pre["pair_ng"], pre["pair_units"])
-    half_w = pre["tail_w"] / 2
-    tails = [n(f"MT{k}", "TAIL", "VB", "GND", half_w, pre["tail_l"], pre["tail_ng"]) for k in (1, 2)]
-    row_pre = pair[:1] + tails[:1] + pair[1:-1] + tails[1:] + pair[-1:]
+    # each side has its own drivers, so that the nets that switch just after the sampling instant are mirror
+    # images carrying the same edge on both sides. SD and SDN, two inverters after SHARE and SHARE_N, move
+    # the bottom plates once SHARE_N has opened the auto-zero switches
+    drivers = {}
+    for side in "AB":
+        z, zn, sd, sdn = f"Z_{side}", f"ZN_{side}", f"SD_{side}", f"SDN_{side}"
+        drivers[side] = [n(f"DZ{side}N", z, "SHARE_N", "GND", delay["first_n_w"], sw["n_l"]),
+                         p(f"DZ{side}P", z, "SHARE_N", "VDD", delay["first_p_w"], sw["p_l"]),
+                         n(f"DY{side}N", zn, "SHARE", "GND", delay["first_n_w"], sw["n_l"]),
+                         p(f"DY{side}P", zn, "SHARE", "VDD", delay["first_p_w"], sw["p_l"]),
+                         n(f"DS{side}N", sd, zn, "GND", delay["n_w"], sw["n_l"]),
+                         p(f"DS{side}P", sd, zn, "VDD", delay["p_w"], sw["p_l"]),
+                         n(f"DT{side}N", sdn, z, "GND", delay["n_w"], sw["n_l"]),
+                         p(f"DT{side}P", sdn, z, "VDD", delay["p_w"], sw["p_l"])]
 
-    # loads, PMOS held in the linear region by a grounded gate, at the ends of the PMOS row
-    load_n = p("RN", "ON", "GND", "VDD", pre["load_w"], pre["load_l"])
-    load_p = p("RP", "OP", "GND", "VDD", pre["load_w"], pre["load_l"])
+    # bottom-plate switches: CA's pair toggles between INP and INN, CB's pair between INN and INN, so that
+    # both plates see the same switch charge
+    sa1 = transmission_gate("SA1", "TA", "INP", "SD_A", "SDN_A", sample)
+    sa2 = transmission_gate("SA2", "TA", "INN", "SDN_A", "SD_A", sample)
+    sb1 = transmission_gate("SB1", "TB", "INN", "SD_B", "SDN_B", sample)
+    sb2 = transmission_gate("SB2", "TB", "INN", "SDN_B", "SD_B", sample)
+    # the auto-zero switches are PMOS alone: the auto-zero level lies 0.8 to 1.2 V below VDD at every corner,
+    # where an NMOS with its gate at VDD conducts poorly
+    zero1a, zero1b, zero2a, zero2b = (
+        p(f"AZ{index}{side}", SIDES[side][f"gate{index}"], "SHARE_N", SIDES[side][f"drain{index}"],
+          sw["zero_p_w"], sw["p_l"]) for index in (1, 2) for side in "AB")
 
-    # latch, output inverters and NOR latch, mirrored about the latch tail
-    # the inverters give both latch outputs the same load whatever OUT holds
-    nl, pl = latch["n_w"], latch["p_w"]
-    row_n = [
-        lay.tap("TN1", "ptap", "GND"),
-        n("NC", "OUTB", "S1", "GND", sr["n_w"], sr["n_l"]),
-        n("ND", "OUTB", "OUT", "GND", sr["n_w"], sr["n_l"]),
-        n("IN1", "S1", "Q1", "GND", sr["inv_n_w"], sr["n_l"]),
-        n("LN1", "Q1", "Q2", "P1", nl, latch["n_l"]),
-        n("LI1", "P1", "ON", "LS", latch["in_w"], latch["in_l"], latch["in_ng"]),
-        n("LT", "LS", "STROBE", "GND", latch["tail_w"], latch["tail_l"], latch["tail_ng"]),
-        n("LI2", "P2", "OP", "LS", latch["in_w"], latch["in_l"], latch["in_ng"]),
-        n("LN2", "Q2", "Q1", "P2", nl, latch["n_l"]),
-        n("IN2", "R1", "Q2", "GND", sr["inv_n_w"], sr["n_l"]),
-        n("NB", "OUT", "OUTB", "GND", sr["n_w"], sr["n_l"]),
-        n("NA", "OUT", "R1", "GND", sr["n_w"], sr["n_l"]),
-        lay.tap("TN2", "ptap", "GND"),
+    # each pair in one row, stage 1 below stage 2, so that in the channel between them every stage-1 track
+    # lies below every stage-2 track and no two stubs cross
+    pair1, pair2 = pair_units(1, one), pair_units(2, two)
+    tails1 = [n(f"MT1{k}", "T1", "VB", "GND", one["tail_w"] / 2, one["tail_l"]) for k in "ab"]
+    tails2 = [n(f"MT2{k}", "T2", "VB", "GND", two["tail_w"] / 2, two["tail_l"]) for k in "ab"]
+    dummy = {index: [lay.dummy(f"M{index}D{k}", "nmos", "GND", stage["pair_w"] / stage["pair_units"], stage["pair_l"])
+                     for k in (1, 2)] for index, stage in ((1, one), (2, two))}
+    loads = {index: stage_loads(index, sizes[f"stage{index}"]) for index in (1, 2)}
+
+    # StrongARM latch; DB2 rises above DA2 when INP was above INN at the sampling instant
+    ln1 = n("LN1", "Q1", "Q2", "P1", latch["n_w"], latch["n_l"])
+    li1 = n("LI1", "P1", "DB2", "LS", latch["in_w"], latch["in_l"])
+    lt = [n(f"LT{k}", "LS", "STROBE", "GND", latch["tail_w"] / 2, latch["tail_l"]) for k in "ab"]
+    li2 = n("LI2", "P2", "DA2", "LS", latch["in_w"], latch["in_l"])
+    ln2 = n("LN2", "Q2", "Q1", "P2", latch["n_w"], latch["n_l"])
+    lr3 = p("LR3", "P1", "STROBE", "VDD", latch["r_w"], latch["r_l"])
+    lr1 = p("LR1", "Q1", "STROBE", "VDD", latch["r_w"], latch["r_l"])
+    lp1 = p("LP1", "Q1", "Q2", "VDD", latch["p_w"], latch["p_l"])
+    lp2 = p("LP2", "Q2", "Q1", "VDD", latch["p_w"], latch["p_l"])
+    lr2 = p("LR2", "Q2", "STROBE", "VDD", latch["r_w"], latch["r_l"])
+    lr4 = p("LR4", "P2", "STROBE", "VDD", latch["r_w"], latch["r_l"])
+
+    # inverters on both latch nodes, so that the NOR latch loads Q1 and Q2 alike whatever OUT holds
+    nc = n("NC", "OUTB", "S1", "GND", sr["n_w"], sr["n_l"])
+    nd = n("ND", "OUTB", "OUT", "GND", sr["n_w"], sr["n_l"])
+    in1 = n("IN1", "S1", "Q1", "GND", sr["inv_n_w"], sr["n_l"])
+    in2 = n("IN2", "R1", "Q2", "GND", sr["inv_n_w"], sr["n_l"])
+    nb = n("NB", "OUT", "OUTB", "GND", sr["n_w"], sr["n_l"])
+    na = n("NA", "OUT", "R1", "GND", sr["n_w"], sr["n_l"])
+    pc = p("PC", "PS", "S1", "VDD", sr["p_w"], sr["p_l"])
+    pd = p("PD", "OUTB", "OUT", "PS", sr["p_w"], sr["p_l"])
+    ip1 = p("IP1", "S1", "Q1", "VDD", sr["inv_p_w"], sr["p_l"])
+    ip2 = p("IP2", "R1", "Q2", "VDD", sr["inv_p_w"], sr["p_l"])
+    pb = p("PB", "OUT", "OUTB", "PR", sr["p_w"], sr["p_l"])
+    pa = p("PA", "PR", "R1", "VDD", sr["p_w"], sr["p_l"])
+
+    def side_row(side, kind):
+        """A side's drivers of one kind (0 NMOS, 1 PMOS): SD and SDN next to the switches, Z and ZN inside."""
+        dz, dy, ds, dt = (drivers[side][2 * k + kind] for k in range(4))
+        return [ds, dt, dy, dz]
+
+    ptap = [lay.tap(f"TN{k}", "ptap", "GND") for k in range(12)]
+    ntap = [lay.tap(f"TP{k}", "ntap", "VDD") for k in range(8)]
+    rows = [
+        # switches and their drivers, the channels facing each other with INP, INN, TA and TB between them
+        [ptap[0], sa1[0], sa2[0], *side_row("A", 0), *side_row("B", 0)[::-1], sb2[0], sb1[0], ptap[1]],
+        [ntap[0], sa1[1], sa2[1], *side_row("A", 1), *side_row("B", 1)[::-1], sb2[1], sb1[1], ntap[1]],
+        # auto-zero switches, whose drains and sources share the quiet channel with the pairs' lower gates
+        [ntap[6], zero2a, zero1a, zero1b, zero2b, ntap[7]],
+        [ptap[4], tails1[0], dummy[1][0], *pair1, dummy[1][1], tails1[1], ptap[5]],
+        [ptap[6], tails2[0], dummy[2][0], *pair2, dummy[2][1], tails2[1], ptap[7]],
+        # loads, drains in the pairs' upper gate channel; the cross-coupled loads meet at the centre line, so
+        # that the tracks of DA1 and DB1 overlap only there
+        [ntap[2], loads[1][0], loads[2][0], loads[1][1], loads[2][1], loads[2][2], loads[1][2], loads[2][3],
+         loads[1][3], ntap[3]],
+        [ptap[8], na, nb, in2, ln2, li2, *lt, li1, ln1, in1, nd, nc, ptap[9]],
+        [ntap[4], pa, pb, ip2, lp2, lr2, lr4, lr3, lr1, lp1, ip1, pd, pc, ntap[5]],
     ]
-    row_p = [
-        lay.tap("TP1", "ntap", "VDD"),
-        load_n,
-        p("PC", "x2", "S1", "VDD", sr["p_w"], sr["p_l"]),
-        p("PD", "OUTB", "OUT", "x2", sr["p_w"], sr["p_l"]),
-        p("IP1", "S1", "Q1", "VDD", sr["inv_p_w"], sr["p_l"]),
-        p("LR3", "P1", "STROBE", "VDD", latch["r_w"], latch["r_l"]),
-        p("LR1", "Q1", "STROBE", "VDD", latch["r_w"], latch["r_l"]),
-        p("LP1", "Q1", "Q2", "VDD", pl, latch["p_l"]),
-        p("LP2", "Q2", "Q1", "VDD", pl, latch["p_l"]),
-        p("LR2", "Q2", "STROBE", "VDD", latch["r_w"], latch["r_l"]),
-        p("LR4", "P2", "STROBE", "VDD", latch["r_w"], latch["r_l"]),
-        p("IP2", "R1", "Q2", "VDD", sr["inv_p_w"], sr["p_l"]),
-        p("PB", "OUT", "OUTB", "x1", sr["p_w"], sr["p_l"]),
-        p("PA", "x1", "R1", "VDD", sr["p_w"], sr["p_l"]),
-        load_p,
-        lay.tap("TP2", "ntap", "VDD"),
-    ]
-    return [row_pre, row_n, row_p]
+    return rows, capacitors(sizes["caps"])
 
 
-# the latch turns a difference in the loads of Q1 and Q2 into offset, several millivolts at the input for each fF
-SHIELDED = [("Q1", "Q2")]
+def netlist(sizes, name="comparator"):
+    rows, caps = devices(sizes)
+    return lay.subckt(name, PORTS, [d for row in rows for d in row] + caps)
 
 
 def build(layout, sizes, name="comparator"):
     """Returns (cell, spice) for the comparator drawn from `sizes`."""
-    rows = devices(sizes)
+    rows, caps = devices(sizes)
+    ca, cb, cca, ccb = caps
     builder = lay.Builder(layout, name)
-
-    # the preamplifier's gates face the bottom edge, where INP and INN arrive
     for index, row in enumerate(rows):
-        builder.row(row, mirror=True, flip=index == 0)
-    cell = builder.build(labels=PORTS, nwell_rows=(2,), sensitive=SENSITIVE, noisy=NOISY, pairs=PAIRS,
-                         edges={"top": TOP_PORTS + ["OUTB"]}, shielded=SHIELDED)
-    flat = [d for row in rows for d in row]
-    spice = lay.subckt(name, PORTS, flat)
-    return cell, spice
+        builder.row(row, mirror=True, flip=index in (0, 2, 3, 6))
+
+    # CA over the auto-zero switches and the first pair, with its island down on the switches' channel; CC
+    # over the loads' channel without a guard, because its Metal5 plate is driven through the first stage
+    builder.capacitor_pair(ca, cb, channel=3, inset=1000, island=1, along="low")
+    builder.capacitor_pair(cca, ccb, channel=5, inset=1000, island="inner", along="high", guarded=False)
+    cell = builder.build(labels=PORTS, nwell_rows=(1, 2, 5, 7), sensitive=SENSITIVE, noisy=NOISY, pairs=PAIRS,
+                         edges={"top": ["STROBE", "VB", "OUT", "VDD", "GND"],
+                                "bottom": ["INP", "INN", "SHARE", "SHARE_N"]}, shielded=SHIELDED, balanced=BALANCED)
+    return cell, netlist(sizes, name)
