@@ -79,7 +79,7 @@ Circuit
 
 DB2 rises above DA2 when INP was above INN at the sampling instant, so Q1 falls, S1 rises and OUT goes high.
 
-Each side has its own four drivers, so that every net that switches just after the sampling instant has a mirror image on the other side carrying the same edge. With one pair of drivers, SD on side A and SDN on side B, the extracted cell coupled 16 aF from SD into GA1 and 12 aF from SDN into GB1, and the two opposite edges gave several millivolts of mean offset. The auto-zero switches are PMOS alone: the auto-zero level lies 0.8 V to 1.2 V below VDD at every corner, where an NMOS switch with its gate at VDD hardly conducts. The auto-zero level (DA2, DB2) at each corner is in ``doc/comparator_gain.rst``.
+Each side has its own four drivers, so that every net that switches just after the sampling instant has a mirror image on the other side carrying the same edge. With one pair of drivers, SD on side A and SDN on side B, the extracted cell coupled 16 aF from SD into GA1 and 12 aF from SDN into GB1, and the two opposite edges gave several millivolts of mean offset. The auto-zero switches are PMOS alone: the auto-zero level lies 1.1 V to 1.3 V below VDD at every corner, where an NMOS switch with its gate at VDD hardly conducts. The auto-zero level (DA2, DB2) at each corner is in ``doc/comparator_gain.rst``.
 
 Devices
 -------
@@ -156,7 +156,7 @@ The cell has eight rows, bottom first: the bottom-plate switches and their drive
 
 CA and CB lie over the auto-zero switches and the first pair with their sensitive side down: GA1 and GB1 on the Metal5 bottom plates, ringed by grounded Metal5 over a grounded Metal4 plate, and TA and TB on the TopMetal1 top plates, which reach islands in the switches' channel. CCA and CCB lie over the loads' channel without a guard, because their Metal5 plates (GA2, GB2) are driven through the first stage and the guard's 4 fF would cut the gain.
 
-The extracted netlist has no capacitor between INP and any floating input (GA1, GB1, GA2, GB2), with Magic's threshold at zero. Each floating input couples 0.26 fF to its own plate's top (GA1 to TA, GB1 to TB), 3 aF to the other side's plate and 10 aF (GA2 to TA, GB2 to TB). GB1 has 1.6 aF to INN.
+The extracted netlist has no capacitor between INP and any floating input (GA1, GB1, GA2, GB2), with Magic's threshold at zero. GA1 and GB1 couple 0.26 fF to the top plates of their own capacitors (TA, TB) and 3 aF to the other side's, GA2 and GB2 couple 10 aF to their own side's TA or TB, and GB1 has 1.6 aF to INN.
 
 Results
 -------
@@ -219,7 +219,7 @@ The offset's sigma is 6.4 mV to 8.5 mV at the nine points, against 1.68 mV for t
      - 2.96
      - 2.29
 
-On the extracted cell DA1 carries 15 fF of wiring and GA1 7 fF (5.3 fF of it to the guard), so alpha is about 0.35, the first stage reaches about 4.3 at the strobe instead of 9.3, CC passes about 0.3 of DA1 to GA2, and the second stage reaches about 4 instead of 10 (design runs on the extracted cell, tt, 1.2 V, +-10 mV). With an overall gain near 2, the latch's own mismatch and the auto-zero switches' injection mismatch are divided by little, and at ss_hot a 5 mV input is not always resolved within the 1.15 ns strobe.
+On the extracted cell DA1 carries 15 fF of wiring and GA1 7 fF (5.3 fF of it to ground, most of it the guard). At tt and 1.2 V with +-10 mV (design runs), alpha is 0.32 (0.28 on the schematic, where the first stage's larger gain adds more Miller capacitance at GA1), the first stage reaches 5.9 at the strobe instead of 13.5, CC passes 0.25 of DA1 to GA2 (0.22 on the schematic), and the second stage reaches 5.0 instead of 12.9. With an overall gain near 2, the latch's own mismatch and the auto-zero switches' injection mismatch are divided by little, and at ss_hot a 5 mV input is not always resolved within the 1.15 ns strobe.
 
 Offset budget
 -------------
@@ -246,7 +246,7 @@ The budget is taken at the worst point of the row, ss_hot and 1.2 V, on the extr
      - 8.6
      - LN2, 7.7 mV
    * - kT/C on CA and CB (hand calculation, noise, not in the Monte Carlo)
-     - 2.1
+     - 2.3
      -
    * - Mismatch parts together
      - 16.9
@@ -255,7 +255,7 @@ The budget is taken at the worst point of the row, ss_hot and 1.2 V, on the extr
      - 8.1
      -
 
-The sensitivities are one-sided: a shift on M2A, AZ2A or LN2 moves the trip point by 0.56 to 0.78 times the shift, while the same shift on their mirror images (M2B, AZ2B, LN1) moves it by 0.03 to 0.14 times. A linear comparator would give both sides the same magnitude. At this corner the gain in front of the latch is about 2 and the latch is still regenerating as STROBE falls, so the trip point is set by which side's decision completes within the strobe, and the root sum over one-sided sensitivities overstates the Monte Carlo sigma by a factor of 2. The second stage's pair, which the auto-zero should remove, and the latch carry the budget, both because the gain at the strobe is small. The kT/C term is sqrt(2 kT / C) at 85 C with about 19 fF on each floating input, 0.72 mV at GA1 - GB1, divided by alpha of about 0.35.
+The sensitivities are one-sided: a shift on M2A, AZ2A or LN2 moves the trip point by 0.56 to 0.78 times the shift, while the same shift on their mirror images (M2B, AZ2B, LN1) moves it by 0.03 to 0.14 times. A linear comparator would give both sides the same magnitude. At this corner the gain in front of the latch is about 2 and the latch is still regenerating as STROBE falls, so the trip point is set by which side's decision completes within the strobe, and the root sum over one-sided sensitivities overstates the Monte Carlo sigma by a factor of 2. The second stage's pair, which the auto-zero should remove, and the latch carry the budget, both because the gain at the strobe is small. The kT/C term is sqrt(2 kT / C) at 85 C with about 19 fF on each floating input, 0.72 mV at GA1 - GB1, divided by alpha of about 0.32.
 
 On the schematic of the same cell the Monte Carlo at ss_hot and 1.2 V gives a mean of -0.15 mV, a sigma of 1.68 mV and 5.2 mV at 3 sigma (``signoff sim signoff/pixel.toml offset --schematic --corner ss_hot --at vcm=1.2``, 40 samples): the circuit meets the row on its schematic and the extraction takes it out.
 

@@ -145,7 +145,7 @@ Each row is a failing case found against the architecture, with its severity, th
    * - K
      - PMOS loads with grounded gates put the auto-zero level at 3.1 V, where an NMOS auto-zero switch does not conduct and the loop never closes.
      - high
-     - Diode-connected PMOS loads with cross-coupled PMOS beside them, and PMOS auto-zero switches gated by SHARE_N, which conduct at an auto-zero level 0.8 to 1.2 V below VDD at every corner.
+     - Diode-connected PMOS loads with cross-coupled PMOS beside them, and PMOS auto-zero switches gated by SHARE_N, which conduct at an auto-zero level 1.1 to 1.3 V below VDD at every corner.
      - Row offset_3sigma at three corners and common modes. doc/comparator_gain.rst gives the level of DA2 and DB2 at each corner.
    * - L
      - With a 4 uA first stage the charge that CA passes while SHIELD falls by up to 1.9 V during EVAL has not flowed through the auto-zero switch by the sampling instant at ss_hot and 1.2 V, and the mean offset moves by about -5 mV.

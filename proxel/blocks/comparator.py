@@ -109,7 +109,7 @@ def devices(sizes):
     sa2 = transmission_gate("SA2", "TA", "INN", "SDN_A", "SD_A", sample)
     sb1 = transmission_gate("SB1", "TB", "INN", "SD_B", "SDN_B", sample)
     sb2 = transmission_gate("SB2", "TB", "INN", "SDN_B", "SD_B", sample)
-    # the auto-zero switches are PMOS alone: the auto-zero level lies 0.8 to 1.2 V below VDD at every corner,
+    # the auto-zero switches are PMOS alone: the auto-zero level lies 1.1 to 1.3 V below VDD at every corner,
     # where an NMOS with its gate at VDD conducts poorly
     zero1a, zero1b, zero2a, zero2b = (
         p(f"AZ{index}{side}", SIDES[side][f"gate{index}"], "SHARE_N", SIDES[side][f"drain{index}"],
