@@ -65,3 +65,15 @@ def after_each(text, anchor, line):
     head, *rest = text.split(anchor)
     assert rest, f'the bench no longer has {anchor!r}'
     return head + ''.join(f'{anchor}\n{line.format(index=index)}{part}' for index, part in enumerate(rest))
+
+
+def deck_in(folder, source, text=None, wave=None):
+    """Writes a bench into a new run folder, with an (anchor, line) pair inserted after each anchor if given."""
+    require_tools()
+    folder.mkdir(parents=True)
+    text = text or source.read_text()
+    if wave:
+        text = after_each(text, *wave)
+    deck = folder / source.name
+    deck.write_text(text)
+    return deck

@@ -2,7 +2,7 @@
 
 import pytest
 
-from benchkit import BENCHES, CASES, SCHEMATIC, after_each, core_netlist, crossings, require_tools, waveform
+from benchkit import BENCHES, CASES, SCHEMATIC, core_netlist, crossings, deck_in, require_tools, waveform
 from proxel import spice
 
 DECK = BENCHES / 'resolve.sp'
@@ -13,14 +13,8 @@ TURN = '{t_turn + t_edge/2} {vdiff/2})'
 
 
 def run(folder, vdiff, text=None, case=None, wave=False):
-    require_tools()
-    folder.mkdir(parents=True)
-    text = text or DECK.read_text()
-    if wave:
-        # the waveform is written before the measures, so that it exists whatever they find
-        text = after_each(text, RUN, WAVE)
-    deck = folder / 'resolve.sp'
-    deck.write_text(text)
+    # the waveform is written before the measures, so that it exists whatever they find
+    deck = deck_in(folder, DECK, text, (RUN, WAVE) if wave else None)
     if case is None:
         includes = [SCHEMATIC]
     else:

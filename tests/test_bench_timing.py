@@ -2,7 +2,7 @@
 
 import pytest
 
-from benchkit import BENCHES, SCHEMATIC, after_each, crossings, phases, require_tools, waveform
+from benchkit import BENCHES, SCHEMATIC, crossings, deck_in, phases, waveform
 from proxel import spice
 
 DECK = BENCHES / 'timing.sp'
@@ -17,13 +17,7 @@ EARLY_PLATE = ['* deliberate test bug, not a cell: SD_A follows SHARE with no de
 
 
 def run(folder, corner, netlist=SCHEMATIC, text=None, wave=False):
-    require_tools()
-    folder.mkdir(parents=True)
-    text = text or DECK.read_text()
-    if wave:
-        text = after_each(text, RUN, WAVE)
-    deck = folder / 'timing.sp'
-    deck.write_text(text)
+    deck = deck_in(folder, DECK, text, (RUN, WAVE) if wave else None)
     return spice.run(deck, corner, {'vcm': VCM}, [netlist], workdir=folder, expect=FIGURES)
 
 
