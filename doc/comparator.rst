@@ -336,6 +336,40 @@ Each attempt changes the final sizes as given, is laid out and extracted like th
 
 Halving the tails saves 10 uA but costs the little gain the cell has, and the mean at ss_hot and 1.2 V leaves the row before any mismatch. Smaller drivers and inverters save 2 to 4 uA, because most of their charge is wiring. With all three changes the cell draws 49.9 uA and no longer decides at ss_hot. None of the three comes near 10 uA: the charge switched at 40 MHz on the drivers, the latch and the output stage alone is over 30 uA, and the two tails that the offset row needs take another 12 to 24 uA. The final sizes keep the tails and the drivers, for the offset row first.
 
+Attempts at offset_3sigma and resolve
+-------------------------------------
+
+Each attempt was laid out, checked in DRC and LVS, and extracted like the cell. The strobe gain is ``characterise.strobe_gain`` on the extracted netlist at 1.2 V, and the offset is ``signoff sim signoff/pixel.toml offset --corner ss_hot --at vcm=1.2`` (40 samples, mean plus or minus 3 sigma), the worst point of the final cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 18 30
+
+   * - Attempt
+     - Change from the final cell
+     - Strobe gain, tt and ss_hot
+     - Offset at ss_hot and 1.2 V (mV)
+   * - final
+     - none
+     - 2.66, 2.14
+     - 26.9 (sigma 8.1)
+   * - 1
+     - Cross-coupled loads of both stages 0.8 and 1.0 wide, 1.6 and 2 times the diode loads, so that each stage regenerates after the auto-zero opens
+     - 3.73, 2.75 and 4.01, 2.95
+     - 21.4 (sigma 5.9) and 19.9 (sigma 6.3)
+   * - 2
+     - Layout only: the capacitors 0.5 um from the cell's edges, which lets DA1's trunk lie beside its pins (DA1 15.0 fF to 10.6 fF), and no GND tracks beside DA, GA2 and DA2
+     - 3.10, 2.51
+     - 25.8 (sigma 7.4, 39 samples; one did not trip within 20 mV)
+   * - 3
+     - Attempts 1 and 2 together, loads 1.6 and 2 times the diode loads
+     - 4.54, 3.34 and 5.04, 3.71
+     - 17.5 (sigma 4.8) and 19.5 (sigma 5.6)
+
+A larger latch tail (2 x 2/0.5) on attempt 1 made the offset worse, 27.3 mV. Attempt 3 with loads twice the diode loads went through the whole sign-off: offset 22.5 mV at worst (ss_hot, 2.25 V), with a mean of -2.7 mV to -6.2 mV at the nine points and sigma 4.2 to 5.9 mV. Its resolve row failed in 12 of 18 runs, because at 2.25 V and 3.3 V the mean offset lies beyond the 5 mV input at every corner and OUT stays high for either sign. The final cell keeps the loads and layout above, because it fails resolve in 2 of 18 runs.
+
+Doubling the strobe gain brought sigma from 8.1 mV to about 5 mV, not to half, and the mean moved from about +3 mV to about -5 mV. The extracted cell without its wiring capacitance has a strobe gain of 16.4 at tt and 18.6 at ss_hot, and taking the wiring capacitance away from one pair of nodes at a time gives 5.4 (DA1, DB1), 6.7 (DA2, DB2), 4.0 (GA1, GB1) and 4.5 (GA2, GB2) at tt. Meeting the row on the extracted cell needs about a third of the present wiring on all four pairs, which the eight-row floor plan cannot give: DA1 and DA2 each reach four rows (auto-zero switches, both pairs, loads) and run beside each other in three channels, where 0.8 fF to 1.8 fF between them acts through the second stage's gain. A floor plan that puts each stage's pair, loads and auto-zero switches in neighbouring rows is the next step.
+
 Switch timing
 -------------
 
@@ -376,4 +410,4 @@ The comparator that this one replaced was a static preamplifier with resistive P
 Open items
 ----------
 
-offset_3sigma, resolve, comparator_current and comparator_load_vref are not met on the extracted cell and stand in ``signoff/pending`` with these figures. The gain at the strobe is the limit for the first two: the wiring at every stage's output and the guard under CA and CB take as much capacitance as the devices. INN carries CB, three switches and 7 fF of wiring, which puts it 0.5 fF to 2.5 fF over its row.
+offset_3sigma, resolve, comparator_current and comparator_load_vref are not met on the extracted cell and stand in ``signoff/pending`` with these figures. The gain at the strobe is the limit for the first two: the wiring at every stage's output and the guard under CA and CB take as much capacitance as the devices, and three attempts at the gain, recorded above, left both rows unmet. INN carries CB, three switches and 7 fF of wiring, which puts it 0.5 fF to 2.5 fF over its row.
