@@ -8,7 +8,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all cells test clean
+.PHONY: all cells test check-structure clean
 
 all: cells
 	signoff run signoff/pixel.toml
@@ -18,6 +18,10 @@ cells: $(STAMP)
 
 test: $(STAMP)
 	$(PY) -m pytest -q tests
+
+check-structure: $(STAMP)
+	$(PY) -m proxel.build pixel_shell
+	$(PY) -m proxel.checks.structure build/gds/pixel_shell.gds
 
 $(STAMP): pyproject.toml
 	rm -rf $(VENV)
