@@ -46,12 +46,12 @@ Each row is a failing case found against the architecture, with its severity, th
      - At ss_hot with Cs of 15 fF the valley is 1.19 to 1.33 V, at the buffer's floor and the comparator's common-mode edge. An NS island inside the shield couples about 1 fF to SHIELD, lowers the valley by 120 mV more and puts the peer equation 7% off.
      - medium
      - Cs is chosen at ss_hot with the lowest extracted Cp. Cs lies outside the shield footprint or is ringed by grounded TopMetal1. The peer carries every extracted term.
-     - The comparator's common-mode range from 1.2 V is covered by rows offset_3sigma and resolve at vcm 1.2 V. tests/test_peer.py holds the sympy peer with the Cns term against an ideal-follower network within 1%. The lumped front end bench prints the valley level (1.74 V at ss_hot with the design point's Cs of 12 fF). Cs is chosen with the pixel's extracted Cp.
+     - The comparator's common-mode range from 1.2 V is covered by rows offset_3sigma and resolve at vcm 1.2 V. tests/test_peer.py holds the sympy peer with the Cns term against an ideal-follower network within 1%. The lumped front end bench prints the valley level (1.74 V at ss_hot with the design point's Cs of 12 fF). The pixel shell's extraction puts 9.37 fF from the plate to ground and 19.79 fF from the plate to the shield (benches/plate_stack.sp, doc/plate_stack.rst), the plate stack's share of Cp and Cps. Cs is chosen with the pixel's extracted Cp, and its place outside the shield with the pixel.
    * - 8
      - A 42 um shield covers 70.6% of the pixel, and a TopMetal1 fence strip raises it over the 70% maximum. A 40 um plate with one 20 um slit passes Slt.c but has 3.5% slit area, under the 6% of Slt.i. Both show only on a finished tile.
      - medium
      - The shield is at most 40 um, the fence stops at Metal5, and plates over 35 um carry 6% slit area. The structure check measures coverage after slits on all seven metals and the Slt.i ratio.
-     - Not built yet. The structure check and its tests, with the plate stack.
+     - The structure check (``make check-structure``, tests/test_structure.py) measures coverage after slits on all seven metals and the slit area of every plate of 35 um or more, including one with an island hole near its corner; the tests hold cases just past 60%, 70% and 6%. On the pixel shell, with a 40 um shield and the fence stopping at Metal5, TopMetal1 covers 52.97% and the plates carry 16% to 20% slit area (doc/plate_stack.rst). The pixel follows.
    * - 9
      - In the resolve bench the SR latch's state after the operating point is arbitrary. For one sign of the input OUT never crosses half VDD, the measurement fails, and the row can never be cleared.
      - medium

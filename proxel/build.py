@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 from proxel import pdk
-from proxel.blocks import buffers, comparator
+from proxel.blocks import buffers, comparator, pixel_shell
 from proxel.primitives import cap_array, current_mirror, guard_ring, matched_pair, shield_plate, via_fence
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +21,7 @@ CELLS = {
     "guard_ring": lambda layout, sizes: guard_ring.build(layout, sizes["guard_ring"]),
     "shield_plate": lambda layout, sizes: shield_plate.build(layout, sizes["shield_plate"]),
     "cap_array": lambda layout, sizes: cap_array.build(layout, sizes["cap_array"]),
+    "pixel_shell": lambda layout, sizes: pixel_shell.build(layout, sizes["pixel_shell"]),
 }
 
 

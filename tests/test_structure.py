@@ -211,6 +211,20 @@ def test_metal4_plate_slit_ratio(tmp_path, height, passes):
     assert (report.findings == [f"{line} under 6%"]) != passes
 
 
+@pytest.mark.parametrize("height, passes", [(9.44, False), (9.76, True)])
+def test_plate_with_a_hole_near_its_corner_is_measured(tmp_path, height, passes):
+    # the hole grown by 17.5 um would swallow the whole of the opened plate
+    size = 60.0
+    layout, cell = cases.pixel(size)
+    cases.plate(layout, cell, layers.METAL4, 10.0, 10.0, 40.0, [(15.0, 15.0, 10.0, height)])
+    cases.erase(layout, cell, layers.METAL4, 12.0, 42.0, 17.0, 47.0)
+    report = run(written(tmp_path, layout))
+    ratio = 100 * 10.0 * height / (40.0 * 40.0 - 25.0)
+    line = f"slit ratio Metal4 plate near (30.00, 30.00) um: {ratio:.2f}%"
+    assert report.passed == passes, report.text()
+    assert (line in report.lines) == passes
+
+
 def test_plate_under_35_um_is_not_measured(tmp_path):
     layout, cell = cases.pixel()
     cases.plate(layout, cell, layers.METAL4, 8.0, 8.0, 34.0, [])
@@ -274,3 +288,26 @@ def test_bad_opening_cannot_be_checked(tmp_path):
     path = written(tmp_path, layout)
     openings = openings_file(tmp_path, ("left", 25.0, 0.2, "Metal5"))
     assert "metal must be one of" in cannot_check(run(path, openings=openings))
+
+
+# the pixel shell
+
+@pytest.fixture(scope="module")
+def shell(tmp_path_factory):
+    from proxel import build
+    folder = tmp_path_factory.mktemp("shell")
+    build.build(["pixel_shell"], gds_dir=folder, cell_dir=folder)
+    return folder / "pixel_shell.gds"
+
+
+def test_pixel_shell_passes(shell):
+    report = run(shell)
+    assert report.passed, report.text()
+    assert "ground plate: on the fence's net" in report.lines
+
+
+def test_pixel_shell_plates_carry_their_slits(shell):
+    report = run(shell)
+    measured = [line for line in report.lines if line.startswith("slit ratio")]
+    assert [line.split(" plate")[0] for line in measured] == [
+        "slit ratio Metal5", "slit ratio TopMetal1", "slit ratio TopMetal2"]

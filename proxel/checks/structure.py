@@ -395,9 +395,21 @@ class Pixel:
         for metal in layers.METALS:
             name = layers.NAMES[metal]
             plates = self.merged(metal)
-            wide = plates.sized(-half).sized(half)
+            # holes narrower than a plate (islands) are filled before the opening, because a hole near a corner
+            # can leave no part 35 um wide although the plate is 40 um across
+            span = self.units(PLATE_WIDTH)
+            wide = db.Region()
+            for item in plates.each():
+                filled = db.Polygon(list(item.each_point_hull()))
+                for hole in range(item.holes()):
+                    points = list(item.each_point_hole(hole))
+                    box = db.Polygon(points).bbox()
+                    if box.width() >= span or box.height() >= span:
+                        filled.insert_hole(points)
+                if not db.Region(filled).sized(-half).sized(half).is_empty():
+                    wide.insert(item)
             slits = self.region(layers.slit(metal))
-            ordered = sorted(plates.interacting(wide).each(), key=lambda item: (item.bbox().left, item.bbox().bottom))
+            ordered = sorted(wide.merged().each(), key=lambda item: (item.bbox().left, item.bbox().bottom))
             for plate in ordered:
                 area = plate.area()
                 slit = (slits & db.Region(plate)).area()

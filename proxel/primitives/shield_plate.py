@@ -110,7 +110,7 @@ def via_array(cell, layer, x, y):
             cell.shapes(layer).insert(square(x + dx, y + dy, TOPVIA1_SIZE))
 
 
-def stack(layout, name, size, islands=(), via_island=None, plate=False):
+def stack(layout, name, size, islands=(), via_island=None, plate=False, plate_size=None):
     """The ground plate and the shield, and with `plate` the sensor plate; returns (cell, places).
 
     `islands` are boxes of TopMetal1 (a cmim's top plate, say) that the
@@ -118,7 +118,9 @@ def stack(layout, name, size, islands=(), via_island=None, plate=False):
     Metal5 island that drives the shield through TopVia1. `plate` is True or
     the centre of the sensor plate's via column. places holds the DBoxes
     "shield_island" and "plate_island" (Metal5), "plate_top" (TopMetal1
-    under TopVia2) and the list "shield_holes".
+    under TopVia2) and the list "shield_holes". `plate_size` draws the sensor
+    plate smaller than the shield and centred on it, so that the plate's
+    edges fringe onto the shield rather than past it.
     """
     cell = layout.create_cell(name)
     bounds = db.DBox(0, 0, size, size)
@@ -158,13 +160,22 @@ def stack(layout, name, size, islands=(), via_island=None, plate=False):
                 raise ValueError(f"{name}: the {metal} hole {hole} leaves less than {width:g} um of plate to the edge")
 
     plan = slit_plan(size, shield_holes + ground_holes)
-    plates = [(METAL5, ground_holes), (TOPMETAL1, shield_holes)] + ([(TOPMETAL2, [])] if plate else [])
-    for metal, holes in plates:
-        region = db.Region(bounds.to_itype(layout.dbu))
+    plates = [(METAL5, ground_holes, bounds), (TOPMETAL1, shield_holes, bounds)]
+    if plate:
+        inset = (size - (plate_size or size)) / 2
+        if inset < 0:
+            raise ValueError(f"{name}: the sensor plate of {plate_size:g} um is larger than the {size:g} um shield")
+        plates.append((TOPMETAL2, [], bounds.enlarged(-inset, -inset)))
+        places["plate"] = plates[-1][2]
+    for metal, holes, outline in plates:
+        region = db.Region(outline.to_itype(layout.dbu))
         region -= db.Region([hole.to_itype(layout.dbu) for hole in holes])
         cell.shapes(layer(metal)).insert(region)
+        inner = outline.enlarged(-SLIT_CLEARANCE, -SLIT_CLEARANCE)
         for box in plan[metal]:
-            cell.shapes(layer(slit(metal))).insert(box)
+            box = box & inner
+            if box.width() >= SLIT_MIN and box.height() >= SLIT_MIN:
+                cell.shapes(layer(slit(metal))).insert(box)
     return cell, places
 
 

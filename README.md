@@ -6,6 +6,7 @@ Proxel-kit is a Python library of layout primitives on IHP SG13G2 and the capaci
 
     make          # builds every layout (build/gds) and netlist (cells/), then runs the sign-off
     make test     # runs the tests
+    make check-structure   # builds the pixel shell and runs the structure check on it
 
 Both commands set up a virtual environment under `build/venv` on first use. They need Python 3.11, ngspice, Magic, netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 
@@ -21,7 +22,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 | folder | content |
 |---|---|
-| proxel/ | kit access, row placement and routing, primitives, blocks, build |
+| proxel/ | kit access, row placement and routing, primitives, blocks, build, the structure check and the plate stack figures |
 | cells/ | schematics written by `make` (committed) |
 | benches/ | ngspice decks that the sign-off runs |
 | design/ | sizes |
