@@ -12,22 +12,12 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from proxel import pdk, place, route
+from proxel.layers import ACTIV, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, THICKGATEOX, TOPMETAL1, label
 
 UM = 1000
 
-# layers (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-METAL4 = (50, 0)
-METAL5 = (67, 0)
-TOPMETAL1 = (126, 0)
-NWELL = (31, 0)
-THICKGATEOX = (44, 0)
-METAL3_LABEL = (30, 25)
-METAL4_LABEL = (50, 25)
+METAL3_LABEL = label(METAL3)
+METAL4_LABEL = label(METAL4)
 
 GATE_BAR_LOW = 120
 GATE_BAR_HIGH = 620

@@ -198,31 +198,23 @@ def test_topmetal2_coverage(tmp_path, percent, passes):
 
 # slit ratio
 
+@pytest.mark.parametrize("hole", [False, True], ids=["solid", "hole near a corner"])
 @pytest.mark.parametrize("height, passes", [(9.44, False), (9.76, True)])
-def test_metal4_plate_slit_ratio(tmp_path, height, passes):
-    # a 60 um pixel keeps the 40 um plate under the coverage limit
+def test_metal4_plate_slit_ratio(tmp_path, height, passes, hole):
+    # a 60 um pixel keeps the 40 um plate under the coverage limit; grown by 17.5 um, a hole near the corner
+    # would swallow the whole of the opened plate
     size = 60.0
     layout, cell = cases.pixel(size)
     cases.plate(layout, cell, layers.METAL4, 10.0, 10.0, 40.0, [(15.0, 15.0, 10.0, height)])
+    area = 40.0 * 40.0
+    if hole:
+        cases.erase(layout, cell, layers.METAL4, 12.0, 42.0, 17.0, 47.0)
+        area -= 25.0
     report = run(written(tmp_path, layout))
-    line = f"slit ratio Metal4 plate near (30.00, 30.00) um: {height * 10 / 16:.2f}%"
+    line = f"slit ratio Metal4 plate near (30.00, 30.00) um: {100 * 10.0 * height / area:.2f}%"
     assert report.passed == passes, report.text()
     assert (line in report.lines) == passes
     assert (report.findings == [f"{line} under 6%"]) != passes
-
-
-@pytest.mark.parametrize("height, passes", [(9.44, False), (9.76, True)])
-def test_plate_with_a_hole_near_its_corner_is_measured(tmp_path, height, passes):
-    # the hole grown by 17.5 um would swallow the whole of the opened plate
-    size = 60.0
-    layout, cell = cases.pixel(size)
-    cases.plate(layout, cell, layers.METAL4, 10.0, 10.0, 40.0, [(15.0, 15.0, 10.0, height)])
-    cases.erase(layout, cell, layers.METAL4, 12.0, 42.0, 17.0, 47.0)
-    report = run(written(tmp_path, layout))
-    ratio = 100 * 10.0 * height / (40.0 * 40.0 - 25.0)
-    line = f"slit ratio Metal4 plate near (30.00, 30.00) um: {ratio:.2f}%"
-    assert report.passed == passes, report.text()
-    assert (line in report.lines) == passes
 
 
 def test_plate_under_35_um_is_not_measured(tmp_path):

@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from proxel import layers
+from proxel import layout as lay
 from proxel.layout import um
 from proxel.primitives import guard_ring, shield_plate, via_fence
 
@@ -60,5 +61,4 @@ def build(layout, sizes, name="pixel_shell"):
         shapes(layers.label(metal)).insert(db.DText(text, db.DTrans(x, y)))
     shapes(layers.PRBOUNDARY).insert(_box(0, 0, PITCH, PITCH))
 
-    spice = f".subckt {name} {' '.join(PORTS)}\n.ends\n"
-    return cell, spice
+    return cell, lay.subckt(name, PORTS, [])

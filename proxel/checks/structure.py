@@ -391,13 +391,13 @@ class Pixel:
 
     def slit_ratio(self, report):
         half = self.units(PLATE_WIDTH / 2)
+        span = self.units(PLATE_WIDTH)
         measured = 0
         for metal in layers.METALS:
             name = layers.NAMES[metal]
             plates = self.merged(metal)
             # holes narrower than a plate (islands) are filled before the opening, because a hole near a corner
             # can leave no part 35 um wide although the plate is 40 um across
-            span = self.units(PLATE_WIDTH)
             wide = db.Region()
             for item in plates.each():
                 filled = db.Polygon(list(item.each_point_hull()))

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from proxel import layers
+from proxel import layout as lay
 from proxel.layout import um
 from proxel.primitives.via_fence import posts
 
@@ -87,4 +88,4 @@ def build(layout, sizes, name="guard_ring"):
     middle = um(sizes.get("ring", RING)) // 2
     cell.shapes(layout.layer(*layers.label(layers.METAL1))).insert(
         db.Text("GND", db.Trans(db.Point(um(sizes["width"]) // 2, -middle))))
-    return cell, f".subckt {name} GND\n.ends\n"
+    return cell, lay.subckt(name, ["GND"], [])

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from proxel import layers
+from proxel import layout as lay
 from proxel.layout import um
 
 STRIP = 1.0
@@ -181,4 +182,4 @@ def build(layout, sizes, name="via_fence"):
     cell = ring(layout, name, sizes["width"], sizes["height"], openings)
     cell.shapes(layout.layer(*layers.label(layers.METAL5))).insert(
         db.Text("GND", db.Trans(db.Point(um(sizes["width"]) // 2, um(POST_LINE)))))
-    return cell, f".subckt {name} GND\n.ends\n"
+    return cell, lay.subckt(name, ["GND"], [])
