@@ -100,8 +100,8 @@ Lengths and widths in um. Each pair is two units a side of two fingers each, A B
      - 2.4 / 1 each
      - First stage tail, 12 uA from the 5 uA, 2/1 bias unit
    * - PD1, PX1
-     - 0.5 / 0.5, 0.4 / 0.5
-     - First stage diode and cross-coupled loads
+     - 0.5 / 0.5, 0.8 / 0.5
+     - First stage diode and cross-coupled loads; PX1 is 1.6 times PD1, so that the stage regenerates once its auto-zero switches open
    * - M2A, M2B
      - 4 / 0.5 a side
      - Second stage pair
@@ -109,11 +109,11 @@ Lengths and widths in um. Each pair is two units a side of two fingers each, A B
      - 2.4 / 1 each
      - Second stage tail, 12 uA
    * - PD2, PX2
-     - 0.5 / 1, 0.4 / 1
-     - Second stage loads
+     - 0.5 / 1, 1.0 / 1
+     - Second stage loads; PX2 is twice PD2
    * - CA, CB
-     - 2.4 by 2.4 cmim
-     - Sampling capacitors, about 9 fF
+     - 2.2 by 2.2 cmim
+     - Sampling capacitors, about 7.6 fF
    * - CCA, CCB
      - 2.0 by 2.0 cmim
      - Coupling capacitors, about 6 fF
@@ -127,7 +127,7 @@ Lengths and widths in um. Each pair is two units a side of two fingers each, A B
      - 0.5 / 0.45 NMOS, 1.0 / 0.4 PMOS
      - Drivers of the bottom-plate switches, four a side
    * - LI1, LI2
-     - 2 / 0.5
+     - 6 / 0.5
      - Latch inputs
    * - LN, LP
      - 1 / 0.5, 1 / 0.4
@@ -150,13 +150,13 @@ Layout
 
 .. figure:: comparator_layout.png
 
-   The comparator (``build/gds/comparator.gds``), 21.6 um by 35.2 um, 760.9 um2, drawn by ``doc/layout_picture.py`` from the built GDS.
+   The comparator (``build/gds/comparator.gds``), 23.6 um by 40.2 um, 951 um2, drawn by ``doc/layout_picture.py`` from the built GDS.
 
-The cell has eight rows, bottom first: the bottom-plate switches and their drivers (NMOS, PMOS), the auto-zero switches, the first pair with its tail halves, the second pair with its tail halves, the loads, and the latch with its output stage (NMOS, PMOS). INP, INN, SHARE and SHARE_N arrive on Metal4 at the bottom edge, and STROBE, VB, OUT, VDD and GND leave at the top. Every row is mirrored about the vertical centre line, side A on the left, and the router places the two nets of each pair (GA1 and GB1, DA1 and DB1, and so on) as mirror images. Where a pair takes two levels, GND tracks lie on both outer sides. SHARE and SHARE_N have their tracks drawn as far on side B as on side A, and STROBE's trunk is on the centre line.
+The cell has eight rows, bottom first: the bottom-plate switches and their drivers (NMOS, PMOS); stage 1's loads and auto-zero switches; stage 1's pair with its tail halves; stage 2's pair with its tail halves; stage 2's loads and auto-zero switches; and the latch with its output stage (NMOS, PMOS). Each stage lies in two neighbouring rows, so that DA1, GA1, DA2 and GA2 each reach one channel and no two of them share one: stage 1's drains and gates in the channel between its loads and its pair, the two pairs' gates in the channel between the pairs, and stage 2's drains in the channel between its pair and its loads. In stage 1's load row a PMOS dummy and a tap stand between each auto-zero switch and the loads, so that SHARE_N's stubs to the switches' gates end clear of the two levels of DA1 and DB1 (a stub that ended beside one level of the pair and not the other gave 97 aF and 81 aF and several millivolts of mean offset). INP, INN, SHARE, SHARE_N and VB arrive on Metal4 at the bottom edge, and STROBE, OUT, VDD and GND leave at the top. Every row is mirrored about the vertical centre line, side A on the left, and the router places the two nets of each pair (GA1 and GB1, DA1 and DB1, and so on) as mirror images. The tracks of the floating and high-impedance nets (GA1 to DB2) keep an empty track from every other net's track; where such a pair takes two levels, it takes levels 0 and 2 with GND tracks outside both. SHARE and SHARE_N have their tracks drawn as far on side B as on side A, and the trunks of SHARE_N and STROBE lie on the centre line.
 
-CA and CB lie over the auto-zero switches and the first pair with their sensitive side down: GA1 and GB1 on the Metal5 bottom plates, ringed by grounded Metal5 over a grounded Metal4 plate, and TA and TB on the TopMetal1 top plates, which reach islands in the switches' channel. CCA and CCB lie over the loads' channel without a guard, because their Metal5 plates (GA2, GB2) are driven through the first stage and the guard's 4 fF would cut the gain.
+CA and CB lie over stage 1's switches and pair with their sensitive side down: GA1 and GB1 on the Metal5 bottom plates, ringed by grounded Metal5 over a grounded Metal4 plate, and TA and TB on the TopMetal1 top plates, which reach islands in the switches' channel. CCA and CCB lie over stage 2's pair and loads without a guard, because their Metal5 plates (GA2, GB2) are driven through the first stage and the guard's 4 fF would cut the gain; the trunks that pass under them keep clear of their plates only.
 
-The extracted netlist has no capacitor between INP and any floating input (GA1, GB1, GA2, GB2), with Magic's threshold at zero. GA1 and GB1 couple 0.26 fF to the top plates of their own capacitors (TA, TB) and 3 aF to the other side's, GA2 and GB2 couple 10 aF to their own side's TA or TB, and GB1 has 1.6 aF to INN.
+The extracted netlist (Magic's threshold at zero) couples 1 aF from INP to GA1 and nothing from INP to GB1, GA2 or GB2; GB1 has 1 aF to INN. GA1 and GB1 couple 188 aF to the top plates of their own capacitors (TA, TB) and 2 aF to the other side's, and GA2 and GB2 3 aF to their own side's TA or TB. SHARE_N, whose edge opens the auto-zero switches, couples 16 aF into GA1 and into GB1 and 20 aF into GA2 and into GB2.
 
 Results
 -------

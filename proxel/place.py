@@ -227,10 +227,12 @@ class Capacitor:
         return db.Box(x - ISLAND_HALF, y - ISLAND_HALF, x + ISLAND_HALF, y + ISLAND_HALF)
 
     def keepouts(self):
-        """The Metal4 that trunks must avoid: the ground plate and the island's pad, wherever the island lands."""
+        """The Metal4 that trunks must avoid: the ground plate, or the bottom plate of an unguarded capacitor, and
+        the island's pad, wherever the island lands."""
         x, y = self.island
         low, high = self.island_window
-        return [self.ring[1], db.Box(x - PAD_HALF, min(y, low) - PAD_HALF, x + PAD_HALF, max(y, high) + PAD_HALF)]
+        plate = self.ring[1] if self.guarded else self.plate
+        return [plate, db.Box(x - PAD_HALF, min(y, low) - PAD_HALF, x + PAD_HALF, max(y, high) + PAD_HALF)]
 
     def extent(self):
         region = db.Region(self.ring[1]) + db.Region(self.island_box())

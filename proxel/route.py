@@ -29,7 +29,8 @@ MIN_STUB = 800
 # Metal4 trunks
 TRUNK_PITCH = 600
 
-# a sensitive net keeps this far from a noisy one: trunks in x, tracks in y
+# a sensitive net keeps this far from a noisy one: trunks in x; and its tracks keep this many pitches from any
+# other net's track
 QUIET_PITCH = 2800
 QUIET_TRACKS = 2
 
@@ -122,8 +123,9 @@ class Router:
 
     `ranges` gives each channel's lowest and highest track position. Where the
     pins of a pair are mirror images of each other in a channel, both nets
-    take one level there, or two neighbouring levels where their tracks
-    overlap, with free levels on their outer sides; for a pair in `shielded`
+    take one level there, or two levels where their tracks overlap (with a
+    free level between them for a sensitive pair), with free levels on their
+    outer sides; for a pair in `shielded`
     these carry tracks of the `shield` net. Every placement stays mirrored,
     so that the two nets of a pair see the same neighbours. A net named in
     `edges["top"]` or `edges["bottom"]` gets a trunk that runs to that edge
@@ -373,13 +375,15 @@ class Router:
         if not self._overlap(items):
             return []
         (left, _, left_span), (right, right_pins, right_span) = items
-        places[1] = (right, right_pins, right_span, TRACK_PITCH)
+        # a sensitive pair keeps an empty level between its two nets and on their outer sides
+        quiet = QUIET_TRACKS if left in self.sensitive else 1
+        places[1] = (right, right_pins, right_span, TRACK_PITCH * quiet)
         union = (min(left_span[0], right_span[0]), max(left_span[1], right_span[1]))
         guard = ""
         if (left, right) in self.shielded and self.shield in trunk_x:
             guard = self.shield
             union = (min(union[0], trunk_x[guard]), max(union[1], trunk_x[guard]))
-        return [(guard, union, -TRACK_PITCH), (guard, union, 2 * TRACK_PITCH)]
+        return [(guard, union, -TRACK_PITCH * quiet), (guard, union, 2 * TRACK_PITCH * quiet)]
 
     @staticmethod
     def _stubs_apart(places, y):
@@ -411,7 +415,9 @@ class Router:
                     or track.left >= right + TRACK_GAP \
                     or left >= track.right + TRACK_GAP:
                 continue
-            pitch = TRACK_PITCH * (QUIET_TRACKS if self.clash(net, track.net) else 1)
+            # a sensitive track keeps an empty level from every other net's track, and so less wiring capacitance
+            quiet = self.clash(net, track.net) or net in self.sensitive or track.net in self.sensitive
+            pitch = TRACK_PITCH * (QUIET_TRACKS if quiet else 1)
             if abs(track.y - y) < pitch:
                 return False
         columns = {pin.x for pin in pins}

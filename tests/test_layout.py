@@ -29,11 +29,20 @@ def test_sensitive_track_keeps_an_empty_track_from_a_noisy_one(first, second):
     assert abs(level(tracks, 'OP') - level(tracks, 'Q1')) >= route.QUIET_TRACKS * route.TRACK_PITCH
 
 
+@pytest.mark.parametrize('first, second', [('OP', 'GND'), ('GND', 'OP')])
+def test_sensitive_track_keeps_an_empty_track_from_a_quiet_one(first, second):
+    # less wiring capacitance on a high-impedance node: a GND track keeps the same distance as a noisy one
+    pins = [Pin(first, 5000, 10000, 0), Pin(first, 9000, 10000, 0),
+            Pin(second, 6000, 10000, 0), Pin(second, 8000, 10000, 0)]
+    tracks, _, _, _ = router(pins, sensitive={'OP'}, noisy={'Q1'}).route()
+    assert abs(level(tracks, 'OP') - level(tracks, 'GND')) >= route.QUIET_TRACKS * route.TRACK_PITCH
+
+
 def test_quiet_tracks_keep_the_plain_pitch():
-    pins = [Pin('OP', 5000, 10000, 0), Pin('OP', 9000, 10000, 0),
+    pins = [Pin('VB', 5000, 10000, 0), Pin('VB', 9000, 10000, 0),
             Pin('GND', 6000, 10000, 0), Pin('GND', 8000, 10000, 0)]
     tracks, _, _, _ = router(pins, sensitive={'OP'}, noisy={'Q1'}).route()
-    distance = abs(level(tracks, 'OP') - level(tracks, 'GND'))
+    distance = abs(level(tracks, 'VB') - level(tracks, 'GND'))
     assert route.TRACK_PITCH <= distance < route.QUIET_TRACKS * route.TRACK_PITCH
 
 
@@ -68,6 +77,16 @@ def crossed_pair(shift=0):
 
 
 TWO = ((0, 20000), (18000, 20000))
+
+
+def test_crossed_sensitive_pair_keeps_an_empty_level_between_and_beside_it():
+    tracks, _, _, _ = router(crossed_pair(), TWO, pairs=[('Q1', 'Q2')], shielded=[('Q1', 'Q2')],
+                             sensitive={'Q1', 'Q2'}).route()
+    low, high = sorted((level(tracks, 'Q1'), level(tracks, 'Q2')))
+    quiet = route.QUIET_TRACKS * route.TRACK_PITCH
+    assert high - low == quiet
+    shields = sorted(t.y for t in tracks if t.net == 'GND' and t.channel == 0 and t.y != 2000)
+    assert shields == [low - quiet, high + quiet]
 
 
 def test_crossed_pair_takes_neighbouring_levels_between_shields():
@@ -409,3 +428,36 @@ def test_sensitive_pair_trunks_of_the_comparator_mirror_about_the_centre(drawn_c
     drawn = {shape.bbox() for shape in top_shapes(cell, lay.METAL4) if shape.is_box()}
     for x, bottom, top in (trunks[left], trunks[right]):
         assert db.Box(x - route.PAD, bottom - 150, x + route.PAD, top + 150) in drawn
+
+
+def test_noisy_stubs_keep_clear_of_the_comparators_two_level_pairs(drawn_comparator):
+    # a stub that ends beside one level of a pair and not the other couples unequally into its two nets
+    _, _, final, _ = drawn_comparator
+    quiet = route.QUIET_TRACKS * route.TRACK_PITCH
+    tracks = [track for track in final.tracks if not track.guard]
+    bands = 0
+    for left, right in SENSITIVE_PAIRS:
+        for channel in range(len(final.ranges)):
+            own = [track for track in tracks if track.net in (left, right) and track.channel == channel]
+            if len(own) != 2 or own[0].y == own[1].y:
+                continue
+            bands += 1
+            low, high = sorted(track.y for track in own)
+            start, end = min(track.left for track in own), max(track.right for track in own)
+            for stub in final.stubs:
+                if stub.net in comparator.NOISY and start <= stub.left <= end:
+                    assert stub.top <= low - quiet or stub.bottom >= high + quiet, (left, channel, stub)
+    assert bands
+
+
+def test_share_n_trunk_lies_on_the_comparators_centre_line(drawn_comparator):
+    # SHARE_N's edge at the sampling instant reaches both stages' auto-zero switches
+    _, _, final, trunks = drawn_comparator
+    assert trunks['SHARE_N'][0] == route.snap(final.width // 2)
+
+
+@pytest.mark.parametrize('guarded', [True, False])
+def test_trunks_keep_off_the_ground_ring_or_only_the_plate_of_an_unguarded_capacitor(guarded):
+    item = place.Capacitor(lay.cmim('C', 'T', 'B', 2.0, 2.0), 10000, 10000, (15000, 10000), guarded=guarded)
+    assert item.keepouts()[0] == (item.ring[1] if guarded else item.plate)
+    assert item.plate.inside(item.keepouts()[0]) and item.plate != item.ring[1]

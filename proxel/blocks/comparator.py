@@ -17,9 +17,11 @@ SENSITIVE = ["GA1", "GB1", "GA2", "GB2", "DA1", "DB1", "DA2", "DB2"]
 NOISY = ["SHARE", "SHARE_N", "SD_A", "SD_B", "SDN_A", "SDN_B", "Z_A", "Z_B", "ZN_A", "ZN_B", "STROBE", "LS", "P1", "P2", "Q1", "Q2", "S1", "R1",
          "OUT", "OUTB", "PS", "PR", "INP", "TA"]
 
+# mirrored trunks; a net paired with itself runs on the centre line, as SHARE_N must, whose edge at the sampling
+# instant reaches both stages' auto-zero switches and has to couple alike into both sides
 PAIRS = [("GND", "VDD"), ("GA1", "GB1"), ("DA1", "DB1"), ("GA2", "GB2"), ("DA2", "DB2"), ("TA", "TB"),
          ("SD_A", "SD_B"), ("SDN_A", "SDN_B"), ("Z_A", "Z_B"), ("ZN_A", "ZN_B"), ("P2", "P1"), ("Q2", "Q1"),
-         ("R1", "S1"), ("OUT", "OUTB"),         ("PR", "PS"), ("STROBE", "STROBE")]
+         ("R1", "S1"), ("OUT", "OUTB"),         ("PR", "PS"), ("STROBE", "STROBE"), ("SHARE_N", "SHARE_N")]
 
 # guard tracks on both outer sides where a pair takes two levels, so that both nets see the same neighbours
 SHIELDED = [("GA1", "GB1"), ("DA1", "DB1"), ("GA2", "GB2"), ("DA2", "DB2"), ("P2", "P1"), ("Q2", "Q1")]
@@ -156,20 +158,26 @@ def devices(sizes):
         dz, dy, ds, dt = (drivers[side][2 * k + kind] for k in range(4))
         return [ds, dt, dy, dz]
 
+    # dummies at the ends of the pair rows widen the cell, so that the noisy trunks of the latch find columns a
+    # quiet pitch away from the sensitive ones
+    edge = [lay.dummy(f"ME{k}", "nmos", "GND", 1.0, 0.5) for k in range(4)]
+    # dummies beside stage 1's auto-zero switches keep SHARE_N's stubs to their gates clear of the tracks of DA1 and
+    # DB1, which take two levels where the cross-coupled loads' gates make them overlap: a stub that ends beside
+    # one level and not the other couples unequally into them
+    spacer = [lay.dummy(f"MS{k}", "pmos", "VDD", 2.0, 2.0) for k in range(2)]
     ptap = [lay.tap(f"TN{k}", "ptap", "GND") for k in range(12)]
-    ntap = [lay.tap(f"TP{k}", "ntap", "VDD") for k in range(8)]
+    ntap = [lay.tap(f"TP{k}", "ntap", "VDD") for k in range(10)]
     rows = [
         # switches and their drivers, the channels facing each other with INP, INN, TA and TB between them
         [ptap[0], sa1[0], sa2[0], *side_row("A", 0), *side_row("B", 0)[::-1], sb2[0], sb1[0], ptap[1]],
         [ntap[0], sa1[1], sa2[1], *side_row("A", 1), *side_row("B", 1)[::-1], sb2[1], sb1[1], ntap[1]],
-        # auto-zero switches, whose drains and sources share the quiet channel with the pairs' lower gates
-        [ntap[6], zero2a, zero1a, zero1b, zero2b, ntap[7]],
-        [ptap[4], tails1[0], dummy[1][0], *pair1, dummy[1][1], tails1[1], ptap[5]],
-        [ptap[6], tails2[0], dummy[2][0], *pair2, dummy[2][1], tails2[1], ptap[7]],
-        # loads, drains in the pairs' upper gate channel; the cross-coupled loads meet at the centre line, so
-        # that the tracks of DA1 and DB1 overlap only there
-        [ntap[2], loads[1][0], loads[2][0], loads[1][1], loads[2][1], loads[2][2], loads[1][2], loads[2][3],
-         loads[1][3], ntap[3]],
+        # each stage in two neighbouring rows, so that its nets reach no further: the loads and auto-zero switches
+        # of stage 1 over its pair, with DA1 and GA1 in the channel between them and a dummy and a tap between the
+        # switches and the loads; stage 2 mirrored above it, the two pairs' gates in the channel between them
+        [ntap[6], zero1a, spacer[0], ntap[8], *loads[1], ntap[9], spacer[1], zero1b, ntap[7]],
+        [ptap[4], edge[0], tails1[0], dummy[1][0], *pair1, dummy[1][1], tails1[1], edge[1], ptap[5]],
+        [ptap[6], edge[2], tails2[0], dummy[2][0], *pair2, dummy[2][1], tails2[1], edge[3], ptap[7]],
+        [ntap[2], zero2a, *loads[2], zero2b, ntap[3]],
         [ptap[8], na, nb, in2, ln2, li2, *lt, li1, ln1, in1, nd, nc, ptap[9]],
         [ntap[4], pa, pb, ip2, lp2, lr2, lr4, lr3, lr1, lp1, ip1, pd, pc, ntap[5]],
     ]
@@ -187,13 +195,16 @@ def build(layout, sizes, name="comparator"):
     ca, cb, cca, ccb = caps
     builder = lay.Builder(layout, name)
     for index, row in enumerate(rows):
-        builder.row(row, mirror=True, flip=index in (0, 2, 3, 6))
+        builder.row(row, mirror=True, flip=index in (0, 2, 4, 7))
 
-    # CA over the auto-zero switches and the first pair, with its island down on the switches' channel; CC
-    # over the loads' channel without a guard, because its Metal5 plate is driven through the first stage
-    builder.capacitor_pair(ca, cb, channel=3, inset=1000, island=1, along="low")
-    builder.capacitor_pair(cca, ccb, channel=5, inset=1000, island="inner", along="high", guarded=False)
+    # CA over stage 1's switches and pair, with its island down on the switches' channel; CC over the top of
+    # stage 2's pair and its loads, outside CA, with its island down in the channel of DA1, and without a guard,
+    # because its Metal5 plate is driven through the first stage. Both latch rows turn their gates to the channel
+    # between them, so that STROBE stays above stage 2 and SHARE_N, which reaches stage 2's switches, can take the
+    # centre line below it
+    builder.capacitor_pair(ca, cb, channel=3, inset=5000, island=1, along="low")
+    builder.capacitor_pair(cca, ccb, channel=5, inset=1000, island=3, along="low", guarded=False)
     cell = builder.build(labels=PORTS, nwell_rows=(1, 2, 5, 7), sensitive=SENSITIVE, noisy=NOISY, pairs=PAIRS,
-                         edges={"top": ["STROBE", "VB", "OUT", "VDD", "GND"],
-                                "bottom": ["INP", "INN", "SHARE", "SHARE_N"]}, shielded=SHIELDED, balanced=BALANCED)
+                         edges={"top": ["STROBE", "OUT", "VDD", "GND"],
+                                "bottom": ["INP", "INN", "SHARE", "SHARE_N", "VB"]}, shielded=SHIELDED, balanced=BALANCED)
     return cell, netlist(sizes, name)
