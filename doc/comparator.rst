@@ -173,30 +173,53 @@ The figures come from ``signoff run signoff/pixel.toml`` on the extracted cell a
      - Status
    * - offset_3sigma
      - 10 mV
-     - 20.9 to 26.9 mV, worst at ss_hot and 1.2 V (mean +2.7 mV)
-     - not met
+     - 7.4 to 10.2 mV, worst at ss_hot and 1.2 V (mean +1.8 mV, sigma 2.8 mV)
+     - not met, 1 of the 9 points
    * - resolve (5 mV)
      - 12.5 ns
-     - 2.57 to 3.21 ns in 16 of 18 runs; at ss_hot, 1.2 V and 2.25 V, +5 mV does not turn OUT
-     - not met
+     - 2.49 to 3.15 ns in all 18 runs
+     - met
    * - comparator_current
      - 10 uA
-     - 60.0 to 68.9 uA
+     - 64.3 to 73.6 uA
      - not met
    * - comparator_load_shield
      - 20 fF
-     - 15.2 to 17.6 fF
+     - 14.8 to 17.0 fF
      - met
    * - comparator_load_vref
      - 20 fF
-     - 19.6 to 22.5 fF
+     - 20.5 to 23.1 fF
      - not met
    * - comparator.area_um2 (goal)
      - 1000 um2
-     - 760.9 um2
+     - 951.0 um2
      - met
 
-The offset's sigma is 6.4 mV to 8.5 mV at the nine points, against 1.68 mV for the same cell on its schematic at ss_hot and 1.2 V (see the offset budget). The preamplifier's gain at the strobe, from ``benches/strobe_gain.sp`` (``python -m proxel.characterise`` for the schematic, the same function on the extracted netlist), falls by a factor of 3 to 5:
+Mean and sigma of the offset at each point (mV), from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - 1.2 V
+     - 2.25 V
+     - 3.3 V
+   * - tt
+     - +0.2, 2.39
+     - -1.5, 2.59
+     - -2.0, 2.31
+   * - ss_hot
+     - +1.8, 2.79
+     - -1.0, 2.91
+     - -1.8, 2.67
+   * - ff_cold
+     - +0.1, 2.47
+     - -0.0, 2.63
+     - -1.3, 2.43
+
+The preamplifier's gain at the strobe at 1.2 V, from ``benches/strobe_gain.sp`` (``python -m proxel.characterise`` for the schematic, ``characterise.strobe_gain`` on the extracted netlist of the same run, design runs):
 
 .. list-table::
    :header-rows: 1
@@ -205,26 +228,26 @@ The offset's sigma is 6.4 mV to 8.5 mV at the nine points, against 1.68 mV for t
    * - Corner, VCM
      - Schematic
      - Extracted
-     - DA2, DB2 (V)
+     - DA2, DB2 (V), extracted
    * - tt, 1.2 V
-     - 10.88
-     - 2.66
-     - 2.06
+     - 17.05
+     - 6.02
+     - 2.16
    * - ss_hot, 1.2 V
-     - 10.91
-     - 2.14
-     - 1.82
+     - 14.97
+     - 4.42
+     - 1.95
    * - ff_cold, 1.2 V
-     - 8.83
-     - 2.96
-     - 2.29
+     - 15.42
+     - 7.07
+     - 2.38
 
-On the extracted cell DA1 carries 15 fF of wiring and GA1 7 fF (5.3 fF of it to ground, most of it the guard). At tt and 1.2 V with +-10 mV (design runs), alpha is 0.32 (0.28 on the schematic, where the first stage's larger gain adds more Miller capacitance at GA1), the first stage reaches 5.9 at the strobe instead of 13.5, CC passes 0.25 of DA1 to GA2 (0.22 on the schematic), and the second stage reaches 5.0 instead of 12.9. With an overall gain near 2, the latch's own mismatch and the auto-zero switches' injection mismatch are divided by little, and at ss_hot a 5 mV input is not always resolved within the 1.15 ns strobe.
+The extraction still takes two thirds of the gain. The new floor plan took the extracted gain at 1.2 V from 2.66, 2.14 and 2.96 to 7.59, 5.57 and 8.33 with latch inputs of 2/0.5 and CA of 2.4 um (attempt 4 below); the latch inputs of 6/0.5 that the final cell has load DA2 and DB2 and give some of it back, and they more than repay it in the latch's own offset.
 
 Offset budget
 -------------
 
-The budget is taken at the worst point of the row, ss_hot and 1.2 V, on the extracted cell without mismatch (mean +0.29 mV). Each device's gate was shifted by 10 mV through a source in series with it, the change of the offset bench's result was scaled to the device's own threshold sigma (7 mV um / sqrt(WL) for NMOS, 4.5 mV um / sqrt(WL) for PMOS), and the parts are the root sums of squares over their devices (design runs, one per device).
+The budget is taken at the worst point of the row, ss_hot and 1.2 V, on the extracted cell without mismatch (nominal offset +1.23 mV). Each device's gate was shifted by 30 mV through a source in series with it, the change of the offset bench's result was divided by the shift and scaled to the device's own threshold sigma (7 mV um / sqrt(WL) for NMOS, 4.5 mV um / sqrt(WL) for PMOS), and the parts are the root sums of squares over their devices (design runs, one per device, with a scratch script that is not in the project). A first pass with 10 mV shifts gave steps of about 2 mV on devices that hardly matter, such as the NOR latch, because the bisection lands on either edge of the latch's unresolved zone; 30 mV shifts keep that step below 0.07 of the shift.
 
 .. list-table::
    :header-rows: 1
@@ -234,30 +257,38 @@ The budget is taken at the worst point of the row, ss_hot and 1.2 V, on the extr
      - Sigma at the input (mV)
      - Largest device
    * - Auto-zero residue of the first stage (pair, loads, tail)
-     - 0.6
-     - PD1B, 0.35 mV
-   * - Auto-zero residue of the second stage (pair, loads)
-     - 12.8
-     - M2A, 5.5 mV each of its four fingers
+     - 1.28
+     - PX1A, 0.70 mV
+   * - Auto-zero residue of the second stage (pair, loads, tail)
+     - 1.49
+     - M2B, 1.13 mV
    * - Injection mismatch of the auto-zero switches
-     - 6.9
-     - AZ2A, 6.9 mV
+     - 0.71
+     - AZ1A, 0.39 mV
    * - The latch's offset over the gain in front of it
-     - 8.6
-     - LN2, 7.7 mV
+     - 2.10
+     - LN2, 1.33 mV
+   * - The inverters and the NOR latch after it
+     - 1.23
+     - IN1, 0.91 mV
+   * - Bottom-plate switches and their drivers
+     - 1.51
+     - SA2N, 1.04 mV
    * - kT/C on CA and CB (hand calculation, noise, not in the Monte Carlo)
-     - 2.3
+     - 1.7
      -
    * - Mismatch parts together
-     - 16.9
+     - 3.54
      -
    * - Monte Carlo, 40 samples (signoff run)
-     - 8.1
+     - 2.79
      -
 
-The sensitivities are one-sided: a shift on M2A, AZ2A or LN2 moves the trip point by 0.56 to 0.78 times the shift, while the same shift on their mirror images (M2B, AZ2B, LN1) moves it by 0.03 to 0.14 times. A linear comparator would give both sides the same magnitude. At this corner the gain in front of the latch is about 2 and the latch is still regenerating as STROBE falls, so the trip point is set by which side's decision completes within the strobe, and the root sum over one-sided sensitivities overstates the Monte Carlo sigma by a factor of 2. The second stage's pair, which the auto-zero should remove, and the latch carry the budget, both because the gain at the strobe is small. The kT/C term is sqrt(2 kT / C) at 85 C with about 19 fF on each floating input, 0.72 mV at GA1 - GB1, divided by alpha of about 0.32.
+The sensitivities are still one-sided in part: a shift on LN2 moves the trip point by 0.13 times the shift and one on LN1 by 0.07 times, and M2B by 0.23 against M2A's 0.16. With about 4.4 of gain in front of it at this corner, the latch has not finished splitting Q1 and Q2 when STROBE falls for inputs within about 1 mV of the trip point: at the end of the strobe Q1 and Q2 are 1.82 V and 1.11 V for an input 0.1 mV past the trip point and 2.51 V and 0.37 V for 1 mV below it (design run on the extracted netlist). The inverters after the latch then take part in the decision, and the linear root sum overstates the Monte Carlo figure. The kT/C term is sqrt(2 kT / C) at 85 C with about 18 fF on each floating input (CA 7.6 fF, 7.4 fF of wiring, the pair's gates and the switch), 0.74 mV at GA1 - GB1, divided by alpha of about 0.43.
 
-On the schematic of the same cell the Monte Carlo at ss_hot and 1.2 V gives a mean of -0.15 mV, a sigma of 1.68 mV and 5.2 mV at 3 sigma (``signoff sim signoff/pixel.toml offset --schematic --corner ss_hot --at vcm=1.2``, 40 samples): the circuit meets the row on its schematic and the extraction takes it out.
+The bottom-plate switch SA2 carries a term of its own. While the shield returns to VDD in PRE, 0.31 fF of wiring from INP to TA (the two sides of SA1, whose contacts and stubs lie 0.8 um apart) drives about 0.6 uA into TA, which SA2 holds on INN: TA sits 4.5 mV above INN for the whole 1 ns of the ramp, and GA1 - GB1 moves by 1.3 mV while both stages regenerate. Removing that one capacitor from the extracted netlist moves DB2 - DA2 at the strobe from -3.9 mV to +10.7 mV for the same input (design runs at ss_hot and 1.2 V). SA2's on-resistance sets the size of this step, which makes SA2N's threshold matter, and the step is larger the lower the common mode. Making SA2's NMOS wider (0.8 um on all four switches, to keep their charge equal) cut sigma at every point but moved the mean at 2.25 V, and the cell with it missed the row at two points instead of one, 10.8 mV at worst at ss_hot and 2.25 V (mean -2.3 mV, sigma 2.84 mV; sigma 2.08 to 2.84 mV at the nine points against 2.31 to 2.91 mV), so the final cell keeps 0.5 um (last rows of the sizes table). Off switches from INP to TB and from INN to TA, which made the step common to both sides, left 12.5 mV on TA and 12.4 mV on TB and less than 0.1 mV between GA1 and GB1, but cost 57 um2 (1008.5 um2, over the goal), 4.3 fF on the shield input and 2.1 fF on VREF, and the offset at ss_hot and 1.2 V grew to 12.6 mV (sigma 3.84 mV) through the layout around them.
+
+The mean offset moves from +1.8 mV at 1.2 V to -1.8 mV at 3.3 V (ss_hot). On the schematic of the first floor plan's cell the mean was -0.15 mV. Making the extracted capacitors of side A and side B equal (each coupling replaced by the mean of itself and its mirror image, INP and INN left as they are) moves the nominal offset at ss_hot by +3.7, +5.9 and +3.8 mV at 1.2, 2.25 and 3.3 V (design runs), so the layout's asymmetries and the input network's own (INP moves, INN does not) partly cancel. The largest asymmetries left are at the drivers of the bottom-plate switches: SHARE's trunk lies beside Z_B and ZN_B, because SHARE_N takes the centre line (SHARE to Z_A 474 aF, to Z_B 1000 aF; to ZN_A 105 aF, to ZN_B 635 aF), and VB's trunk passes SDN_B (468 aF, none to SDN_A). Bringing VB to the top edge instead did not help (12.3 mV and 9.9 mV at ss_hot, 1.2 V and 2.25 V, with the switches of the last row; 13.7 mV and 10.5 mV without). A trunk for SHARE that is its own mirror image, in two halves, is the next step the router would need.
 
 Current split
 -------------
@@ -276,28 +307,28 @@ The split is taken on the extracted cell by ``python -m proxel.characterise supp
      - Inverters and NOR latch
      - Drivers
    * - tt
-     - 64.1
+     - 68.5
      - 12.1
-     - 11.9
-     - 12.5
-     - 12.5
-     - 15.2
-   * - ss_hot
-     - 60.1
-     - 11.9
-     - 11.7
-     - 10.9
+     - 12.0
+     - 15.4
      - 11.3
-     - 14.3
+     - 17.7
+   * - ss_hot
+     - 64.4
+     - 12.0
+     - 11.9
+     - 13.6
+     - 10.2
+     - 16.7
    * - ff_cold
-     - 68.7
+     - 73.4
+     - 12.3
      - 12.2
-     - 12.1
-     - 14.0
-     - 14.1
-     - 16.3
+     - 17.4
+     - 12.7
+     - 18.9
 
-The two tails draw their 24 uA whatever the clock, and the other 40 uA is charge switched at 40 MHz, about 300 fC a period, most of it on wiring.
+The two tails draw their 24 uA whatever the clock, and the other 44 uA is charge switched at 40 MHz, 1.1 pC a period. Against the cell before the present floor plan (64.1 uA at tt, latch inputs of 2/0.5), the latch draws 2.9 uA more and the drivers 2.5 uA more.
 
 Attempts at comparator_current
 ------------------------------
@@ -339,17 +370,17 @@ Halving the tails saves 10 uA but costs the little gain the cell has, and the me
 Attempts at offset_3sigma and resolve
 -------------------------------------
 
-Each attempt was laid out, checked in DRC and LVS, and extracted like the cell. The strobe gain is ``characterise.strobe_gain`` on the extracted netlist at 1.2 V, and the offset is ``signoff sim signoff/pixel.toml offset --corner ss_hot --at vcm=1.2`` (40 samples, mean plus or minus 3 sigma), the worst point of the final cell.
+The first cell had the same circuit on another floor plan: the switches and drivers, the auto-zero switches, both pairs, both stages' loads and the latch in eight rows, so that DA1 and DA2 each reached four rows. It drew 2.4 um sampling capacitors, 2/0.5 latch inputs and cross-coupled loads of 0.4 um. Attempts 1 to 3 changed that cell; each was laid out, checked in DRC and LVS, and extracted like the cell. The strobe gain is ``characterise.strobe_gain`` on the extracted netlist at 1.2 V, and the offset is ``signoff sim signoff/pixel.toml offset --corner ss_hot --at vcm=1.2`` (40 samples, mean plus or minus 3 sigma), the worst point of the first cell.
 
 .. list-table::
    :header-rows: 1
    :widths: 8 44 18 30
 
    * - Attempt
-     - Change from the final cell
+     - Change from the first cell
      - Strobe gain, tt and ss_hot
      - Offset at ss_hot and 1.2 V (mV)
-   * - final
+   * - first
      - none
      - 2.66, 2.14
      - 26.9 (sigma 8.1)
@@ -366,9 +397,144 @@ Each attempt was laid out, checked in DRC and LVS, and extracted like the cell. 
      - 4.54, 3.34 and 5.04, 3.71
      - 17.5 (sigma 4.8) and 19.5 (sigma 5.6)
 
-A larger latch tail (2 x 2/0.5) on attempt 1 made the offset worse, 27.3 mV. Attempt 3 with loads twice the diode loads went through the whole sign-off: offset 22.5 mV at worst (ss_hot, 2.25 V), with a mean of -2.7 mV to -6.2 mV at the nine points and sigma 4.2 to 5.9 mV. Its resolve row failed in 12 of 18 runs, because at 2.25 V and 3.3 V the mean offset lies beyond the 5 mV input at every corner and OUT stays high for either sign. The final cell keeps the loads and layout above, because it fails resolve in 2 of 18 runs.
+A larger latch tail (2 x 2/0.5) on attempt 1 made the offset worse, 27.3 mV. Attempt 3 with loads twice the diode loads went through the whole sign-off: offset 22.5 mV at worst (ss_hot, 2.25 V), with a mean of -2.7 mV to -6.2 mV at the nine points and sigma 4.2 to 5.9 mV. Its resolve row failed in 12 of 18 runs, because at 2.25 V and 3.3 V the mean offset lies beyond the 5 mV input at every corner and OUT stays high for either sign. The first cell kept its loads of 0.4 um, because it failed resolve in only 2 of 18 runs.
 
-Doubling the strobe gain brought sigma from 8.1 mV to about 5 mV, not to half, and the mean moved from about +3 mV to about -5 mV. The extracted cell without its wiring capacitance has a strobe gain of 16.4 at tt and 18.6 at ss_hot, and taking the wiring capacitance away from one pair of nodes at a time gives 5.4 (DA1, DB1), 6.7 (DA2, DB2), 4.0 (GA1, GB1) and 4.5 (GA2, GB2) at tt. Meeting the row on the extracted cell needs about a third of the present wiring on all four pairs, which the eight-row floor plan cannot give: DA1 and DA2 each reach four rows (auto-zero switches, both pairs, loads) and run beside each other in three channels, where 0.8 fF to 1.8 fF between them acts through the second stage's gain. A floor plan that puts each stage's pair, loads and auto-zero switches in neighbouring rows is the next step.
+Doubling the strobe gain brought sigma from 8.1 mV to about 5 mV, not to half, and the mean moved from about +3 mV to about -5 mV. The extracted cell without its wiring capacitance has a strobe gain of 16.4 at tt and 18.6 at ss_hot, and taking the wiring capacitance away from one pair of nodes at a time gives 5.4 (DA1, DB1), 6.7 (DA2, DB2), 4.0 (GA1, GB1) and 4.5 (GA2, GB2) at tt. Meeting the row on the extracted cell needs about a third of the present wiring on all four pairs, which the eight-row floor plan cannot give: DA1 and DA2 each reach four rows (auto-zero switches, both pairs, loads) and run beside each other in three channels, where 0.8 fF to 1.8 fF between them acts through the second stage's gain. A floor plan that puts each stage's pair, loads and auto-zero switches in neighbouring rows was attempt 4.
+
+Attempt 4 is that floor plan, with attempt 1's loads. Each step below was laid out and extracted by ``signoff sim``; DRC and LVS ran on the last step and on the final cell. The gain is at 1.2 V at tt, ss_hot and ff_cold; the nominal offset is the offset bench without mismatch (design runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 18 30
+
+   * - Step
+     - Layout
+     - Strobe gain
+     - Offset (mV)
+   * - 4a
+     - Each stage in two neighbouring rows
+     - 3.11, 2.58, 3.58
+     - nominal +14 to +19; 29 of 40 samples at ss_hot, 1.2 V beyond 20 mV
+   * - 4b
+     - 4a, with empty tracks beside the floating nets' tracks, SHARE_N's trunk on the centre line, the latch's gates turned to its own channel, VB at the bottom edge and no guard tracks
+     - 6.55, 4.91, 7.20
+     - nominal -12 to -20
+   * - 4c
+     - 4b with the guard tracks back
+     - 6.46, 4.79, 7.09
+     - nominal -4.0 to -5.1; -15.2 at ss_hot, 1.2 V (sigma 3.5)
+   * - 4d
+     - 4c with a tap between stage 1's auto-zero switches and its loads
+     - 7.42, 5.46, 8.24
+     - -12.6 at worst, 6 of 18 bounds outside 10 mV; resolve failed in 8 of 18 runs
+   * - 4e
+     - 4d with PMOS dummies beside stage 1's auto-zero switches
+     - 7.59, 5.57, 8.33
+     - +16.1 at worst (ss_hot, 1.2 V, mean +4.0, sigma 4.0), 8 of 18 bounds outside; resolve met in all 18 runs
+
+4a put SHARE_N's trunk at the edge on side B, and its edge at the sampling instant coupled more into side B than side A; making the coupling capacitors from SHARE_N symmetric in the extracted netlist of 4b took its nominal offset from about -15 mV to -1.8 mV. In 4d SHARE_N's stubs to stage 1's auto-zero switches still ended beside one of the two levels of DA1 and DB1 and not the other, 97 aF into DA1 against 81 aF into DB1; the dummies of 4e move the switches away from the pair's tracks.
+
+Step 4e has the floor plan of the final cell. The sizes on it were then changed one group at a time, each measured by the offset bench at ss_hot and 1.2 V, 40 samples (``signoff sim``, design runs), and three went through the whole row:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Change from step 4e
+     - Offset (mV)
+     - Sigma (mV)
+   * - Latch cross-coupled pairs 2/1 and 2/0.8
+     - 5 of 40 samples beyond 20 mV
+     -
+   * - Latch inputs 4/0.5
+     - 13.6
+     - 3.28
+   * - Latch inputs 4/0.5, cross-coupled NMOS 2/1
+     - 18.7
+     - 4.62
+   * - Stage 1 cross-coupled loads 1.0 wide
+     - 15.2
+     - 3.89
+   * - Latch inputs 6/0.5
+     - 11.7
+     - 3.00
+   * - Latch inputs 8/0.5
+     - 13.7
+     - 3.34
+   * - Latch inputs 6/0.5, stage 2 cross-coupled loads 0.8 wide
+     - 11.0
+     - 2.92
+   * - Latch inputs 6/0.5, stage 1 cross-coupled loads 1.0 wide
+     - 11.5
+     - 2.81
+   * - Latch inputs 6/0.5, CA and CB 2.2 um (cell G, the final cell)
+     - 10.2; 7.4 to 10.2 at the nine points
+     - 2.79
+   * - G, stage 2 cross-coupled loads 0.8 wide
+     - 11.1
+     - 3.11
+   * - G, stage 1 cross-coupled loads 1.0 wide
+     - 12.6
+     - 3.56
+   * - G, both of the last two
+     - 11.9
+     - 3.31
+   * - G, CA and CB 2.0 um
+     - no route (channel 3 has no free track for VDD)
+     -
+   * - G, latch inputs 5/0.5 or 7/0.5
+     - 11.4, 11.3
+     - 3.38, 3.58
+   * - G, CCA and CCB 2.2 um
+     - 12.8
+     - 3.73
+   * - G, auto-zero switches 0.4/0.4
+     - 10.3
+     - 3.25
+   * - G, latch tail 2 x 1.5/0.5 or 2 x 2/0.5
+     - 10.1, 10.2
+     - 2.84, 2.91
+   * - G, latch cross-coupled pairs 0.6 wide, tail 2 x 1.5/0.5
+     - 23.3
+     - 6.77
+   * - G, inverters after the latch 0.3/0.6 with a latch tail of 2 x 1.5/0.5
+     - 14.9
+     - 4.26
+   * - G, inverters after the latch 0.9/1.8 or 1.2/2.4
+     - 10.0, 12.7
+     - 2.86, 3.68
+   * - G, inverters after the latch 0.9/1.8, latch tail 2 x 1.5/0.5
+     - 10.2
+     - 3.01
+   * - G, latch reset devices 0.5/0.4
+     - 11.6
+     - 3.02
+   * - G, stage 1 tail 6/1 (15 uA)
+     - 9.8; 8.9 to 11.2 at the nine points
+     - 3.00
+   * - G, stage 2 tail 6/1
+     - 10.4
+     - 3.02
+   * - G, TA, TB and INN kept an empty track from other nets
+     - 15.0
+     - 3.23
+   * - G, INN kept an empty track from other nets
+     - 12.7
+     - 3.09
+   * - G, off switches SA3 (TA to INN) and SB3 (TB to INP) beside the centre line, so that INP reaches TB as it reaches TA
+     - 12.6; 1008.5 um2, shield load 21.3 fF
+     - 3.84
+   * - G, bottom-plate switches' NMOS and PMOS 0.8/0.45 and 1.2/0.4
+     - 12.3
+     - 3.48
+   * - G, bottom-plate switches' NMOS 0.8/0.45
+     - 8.6; 6.6 to 10.8 at the nine points
+     - 2.58
+   * - G, bottom-plate switches' NMOS 1.0/0.45
+     - 11.6
+     - 3.64
+
+The offset moves by a few millivolts from one layout to the next, and the changes in sigma of 0.2 mV to 0.3 mV between neighbouring sizes are near the spread that 40 samples give (sigma's own sigma is about 11%); the samples are the same in every run, which makes the comparisons fairer than that spread suggests.
 
 Switch timing
 -------------
@@ -384,23 +550,31 @@ Switch timing
      - PRE margin (ps)
      - Run
    * - ff_cold, 1.2 V
-     - 42.8
-     - 216.3
+     - 48.4
+     - 192.0
      - design run, extracted
    * - ff_cold, 2.25 V
-     - 44.2
-     - 147.4
+     - 49.8
+     - 119.8
+     - design run, extracted
+   * - ff_cold, 3.3 V
+     - 50.0
+     - 106.7
      - design run, extracted
    * - ss_hot, 1.2 V
-     - 78.1
-     - 83.3
+     - 87.2
+     - 105.9
      - design run, extracted
    * - ss_hot, 2.25 V
-     - 80.5
+     - 89.4
+     - 180.9
+     - design run, extracted
+   * - ss_hot, 3.3 V
+     - 89.5
      - 257.7
      - design run, extracted
 
-At ss_hot and 3.3 V, where INN lies above VDD, TA does not come within 1 mV of INN and the bench gives no PRE margin.
+The figures are from ``signoff sim signoff/pixel.toml timing`` on the final cell. TA now settles within 1 mV of INN at ss_hot and 3.3 V as well, where the first cell gave no PRE margin.
 
 The first comparator
 --------------------
@@ -410,4 +584,4 @@ The comparator that this one replaced was a static preamplifier with resistive P
 Open items
 ----------
 
-offset_3sigma, resolve, comparator_current and comparator_load_vref are not met on the extracted cell and stand in ``signoff/pending`` with these figures. The gain at the strobe is the limit for the first two: the wiring at every stage's output and the guard under CA and CB take as much capacitance as the devices, and three attempts at the gain, recorded above, left both rows unmet. INN carries CB, three switches and 7 fF of wiring, which puts it 0.5 fF to 2.5 fF over its row.
+offset_3sigma, comparator_current and comparator_load_vref are not met on the extracted cell and stand in ``signoff/pending`` with these figures. The offset misses at one of the nine points, 10.2 mV at ss_hot and 1.2 V; the gain at the strobe, which the extraction still cuts to a third, and the latch's unresolved zone set its sigma, and the layout's asymmetries at the drivers of the bottom-plate switches and the shield's return through SA1 set its mean. INN carries CB, three switches and about 10 fF of wiring on INN and TB, which puts it 0.5 fF to 3.1 fF over its row. resolve is met at every point.

@@ -125,18 +125,18 @@ Each row is a failing case found against the architecture, with its severity, th
    * - G
      - From the sampling instant to the strobe there are only about 2 ns, so the preamplifier's gain at the strobe is set by gm / C at each stage's outputs, and a near-minimum latch alone breaks the offset row.
      - high
-     - Two auto-zeroed stages coupled through CC, and the latch sized from the gain at the strobe. On the extracted cell the gain at the strobe is about 2, against about 9 on the schematic, because the wiring and the guarded capacitors roughly double the capacitance at every stage's output and input.
-     - Row offset_3sigma, 40 samples at three corners and three common modes on the extracted cell, in every sign-off run: not met (20.9 to 26.9 mV). The offset budget in doc/comparator.rst is compared there with the Monte Carlo figure.
+     - Two auto-zeroed stages coupled through CC, and the latch sized from the gain at the strobe. On the first floor plan the extracted gain at the strobe was about 2, against about 9 on the schematic; the present floor plan, with each stage in two neighbouring rows and empty tracks beside the floating nets, gives 4.4 to 7.1 at 1.2 V against 15 to 17 on the schematic, and latch inputs of 6/0.5.
+     - Row offset_3sigma, 40 samples at three corners and three common modes on the extracted cell, in every sign-off run: not met at one of the nine points (7.4 to 10.2 mV). The offset budget in doc/comparator.rst is compared there with the Monte Carlo figure.
    * - H
      - The power table gave the latch and SR latch 60 fC a decision, while a near-minimum latch with its SR latch drew 112 to 155 fC on its schematic.
      - high
      - The comparator_current row stays at 10 uA. The current is split by group on the extracted cell.
-     - Row comparator_current at three corners and common modes: not met (60.0 to 68.9 uA extracted). The split and three attempts are in doc/comparator.rst.
+     - Row comparator_current at three corners and common modes: not met (64.3 to 73.6 uA extracted). The split and three attempts are in doc/comparator.rst.
    * - I
      - CA and CB with their TopMetal1 top plates on the floating inputs couple 0.3 to 0.5 fF from the shield, and the shield's return to VDD before the strobe moves the floating input by 30 to 50 mV. A TopMetal1 ring does not fit beside the shield.
      - high
      - CA and CB are turned over: the floating input on the Metal5 bottom plate, ringed by grounded Metal5 over grounded Metal4, and the TopMetal1 top plate on the switched side (TA, TB).
-     - DRC of the comparator in every sign-off run. The extracted netlist has no capacitor between INP and any floating input (doc/comparator.rst); the offset and resolve benches move INP as a shield does. The shield's coupling in the pixel comes with the pixel.
+     - DRC of the comparator in every sign-off run. The extracted netlist has 1 aF between INP and GA1 and none between INP and the other floating inputs (doc/comparator.rst); the offset and resolve benches move INP as a shield does. The shield's coupling in the pixel comes with the pixel.
    * - J
      - CB wired straight to VREF while CA has bottom-plate switches lets the auto-zero switches' common-mode step reach the two inputs unequally: up to -9.4 mV referred to SHIELD in the review run.
      - high

@@ -138,7 +138,7 @@ Front end on lumped loads
 
 ``benches/lumped.sp`` is the development bench of the front end. It has the loads of the compare bench and, for each of a ridge and a valley pixel, the switches (plate PMOS 1/0.45, shield PMOS 4/0.45, NS reset NMOS 0.5/0.45, a transmission gate of 0.5/0.45 devices, tail switch NMOS 4/0.45), buffer5t and the sampling comparator with INP on SHIELD and INN on VREF. VREF is 0.665 VDD, between the ridge and valley levels, from a source that rises with the supplies over the first 1 ns and is DC after that. The phases are those of ``benches/phases.sp``. The bench starts from power-up and counts every conversion, the first included. It is not a row of the sign-off; it runs with ``signoff sim signoff/pixel.toml lumped --corner C``.
 
-.. list-table:: Lumped front end with the sampling comparator, ``signoff sim signoff/pixel.toml lumped`` at the commit that brings the sampling comparator (extracted cells)
+.. list-table:: Lumped front end with the sampling comparator, ``signoff sim signoff/pixel.toml lumped`` at the commit that brings the comparator's second floor plan (extracted cells)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -147,33 +147,33 @@ Front end on lumped loads
      - ss_hot
      - ff_cold
    * - Ridge-valley difference, least (mV)
-     - 850
-     - 698
-     - 917
+     - 846
+     - 694
+     - 913
    * - Tracking at the sampling instant, worst (mV)
-     - 15.1
-     - 16.6
-     - 13.9
+     - 15.0
+     - 16.4
+     - 13.8
    * - Shield below VDD at the end of PRE (mV)
      - -0.2
      - 0.8
      - -0.1
    * - Valley level, least (V)
-     - 1.75
+     - 1.76
      - 1.67
      - 1.85
    * - VB swing in EVAL (mV)
-     - 24.3
-     - 25.8
-     - 22.9
+     - 25.5
+     - 27.1
+     - 24.0
    * - Front end current, per pixel (uA)
-     - 30.3
-     - 29.5
-     - 31.2
+     - 29.9
+     - 29.1
+     - 30.8
    * - Comparator current, per pixel (uA)
-     - 52.6
-     - 50.4
-     - 55.4
+     - 61.1
+     - 58.0
+     - 64.5
    * - Wrong decisions
      - 0
      - 0
@@ -185,8 +185,8 @@ The valley lies well above 1.3 V because Cs is still the design point's 12 fF, w
 
 The continuous comparator that the sampling comparator replaced put its 16/2 input pair on SHIELD, which about doubled the shield's load and left the tracking at 28 to 46 mV, and its saturated preamplifier misread valleys because it recovered with a time constant of about 4 ns (doc/design_review.rst, rows 19 and 20). With the sampling comparator both are gone. Two results still stand against the pixel's rows:
 
-- The comparator draws 50 to 55 uA here, so the pixel would draw about 80 uA against the 50 uA of pixel_current (doc/comparator.rst).
-- VB moves by 23 to 26 mV in each EVAL, because the gated tail draws its channel charge from VB when its source switch closes. With a 32/2 tail and no capacitance on VB, a design run lost half the tail current at ff_cold. The bench holds 1 pF on VB for the column's bias line.
+- The comparator draws 58 to 65 uA here, so the pixel would draw 87 to 95 uA against the 50 uA of pixel_current (doc/comparator.rst).
+- VB moves by 24 to 27 mV in each EVAL, because the gated tail draws its channel charge from VB when its source switch closes. With a 32/2 tail and no capacitance on VB, a design run lost half the tail current at ff_cold. The bench holds 1 pF on VB for the column's bias line.
 
 Peer
 ----
