@@ -226,8 +226,9 @@ class Builder:
 
         A sensitive net (a high-impedance node) keeps an empty track from
         every other net's track, and a trunk distance of route.QUIET_PITCH
-        from a noisy one (a node that swings rail to rail). The trunks of each pair of nets (left, right) lie
-        mirrored about the centre of the cell. A port named in `edges["top"]`
+        from a noisy one (a node that swings rail to rail). The trunks of
+        each pair of nets (left, right) lie mirrored about the centre of the
+        cell. A port named in `edges["top"]`
         or `edges["bottom"]` has a Metal4 trunk to that edge and its label on
         the trunk's end; every other port is labelled on its lowest track.
         Where the tracks of a pair in `shielded` overlap, GND tracks lie on

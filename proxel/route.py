@@ -29,9 +29,9 @@ MIN_STUB = 800
 # Metal4 trunks
 TRUNK_PITCH = 600
 
-# a sensitive net keeps this far from a noisy one: trunks in x; and its tracks keep this many pitches from any
-# other net's track
+# trunk distance in x between a sensitive net and a noisy one
 QUIET_PITCH = 2800
+# track pitches between a sensitive net's track and any other net's
 QUIET_TRACKS = 2
 
 # trunk centre to a keep-out: half a via pad and the Metal4 spacing for wide metal
@@ -125,8 +125,8 @@ class Router:
     pins of a pair are mirror images of each other in a channel, both nets
     take one level there, or two levels where their tracks overlap (with a
     free level between them for a sensitive pair), with free levels on their
-    outer sides; for a pair in `shielded`
-    these carry tracks of the `shield` net. Every placement stays mirrored,
+    outer sides; for a pair in `shielded` these carry tracks of the `shield`
+    net. Every placement stays mirrored,
     so that the two nets of a pair see the same neighbours. A net named in
     `edges["top"]` or `edges["bottom"]` gets a trunk that runs to that edge
     of the block, so that it can be reached from there on Metal4. No trunk
@@ -415,8 +415,8 @@ class Router:
                     or track.left >= right + TRACK_GAP \
                     or left >= track.right + TRACK_GAP:
                 continue
-            # a sensitive track keeps an empty level from every other net's track, and so less wiring capacitance
-            quiet = self.clash(net, track.net) or net in self.sensitive or track.net in self.sensitive
+            # an empty level beside every sensitive track, for less wiring capacitance
+            quiet = net in self.sensitive or track.net in self.sensitive
             pitch = TRACK_PITCH * (QUIET_TRACKS if quiet else 1)
             if abs(track.y - y) < pitch:
                 return False

@@ -20,22 +20,14 @@ def level(tracks, net, channel=0):
 
 # tracks
 
-@pytest.mark.parametrize('first, second', [('OP', 'Q1'), ('Q1', 'OP')])
-def test_sensitive_track_keeps_an_empty_track_from_a_noisy_one(first, second):
-    # both nets want the same level over the same columns; either may be placed first
+@pytest.mark.parametrize('first, second', [('OP', 'Q1'), ('Q1', 'OP'), ('OP', 'GND'), ('GND', 'OP')])
+def test_sensitive_track_keeps_an_empty_track_from_any_other(first, second):
+    # both nets want the same level over the same columns; either may be placed first, and a GND track
+    # keeps the same distance as a noisy one, for less wiring capacitance on the high-impedance node
     pins = [Pin(first, 5000, 10000, 0), Pin(first, 9000, 10000, 0),
             Pin(second, 6000, 10000, 0), Pin(second, 8000, 10000, 0)]
     tracks, _, _, _ = router(pins, sensitive={'OP'}, noisy={'Q1'}).route()
-    assert abs(level(tracks, 'OP') - level(tracks, 'Q1')) >= route.QUIET_TRACKS * route.TRACK_PITCH
-
-
-@pytest.mark.parametrize('first, second', [('OP', 'GND'), ('GND', 'OP')])
-def test_sensitive_track_keeps_an_empty_track_from_a_quiet_one(first, second):
-    # less wiring capacitance on a high-impedance node: a GND track keeps the same distance as a noisy one
-    pins = [Pin(first, 5000, 10000, 0), Pin(first, 9000, 10000, 0),
-            Pin(second, 6000, 10000, 0), Pin(second, 8000, 10000, 0)]
-    tracks, _, _, _ = router(pins, sensitive={'OP'}, noisy={'Q1'}).route()
-    assert abs(level(tracks, 'OP') - level(tracks, 'GND')) >= route.QUIET_TRACKS * route.TRACK_PITCH
+    assert abs(level(tracks, first) - level(tracks, second)) >= route.QUIET_TRACKS * route.TRACK_PITCH
 
 
 def test_quiet_tracks_keep_the_plain_pitch():
