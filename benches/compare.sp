@@ -44,6 +44,7 @@ Cvbp vbp vdd {cbias}
 .csparam t_period={t_period}
 .csparam t_sample={t_sample}
 .csparam t_eval={t_eval}
+.csparam t_edge={t_edge}
 
 Xnew_ridge plate_nr shield_nr vb pre_n rst share share_n vdd 0 new_pixel cf={cf_ridge}
 Xnew_valley plate_nv shield_nv vb pre_n rst share share_n vdd 0 new_pixel cf={cf_valley}
@@ -52,7 +53,7 @@ Xold_valley plate_ov shield_ov vbp pre_n rst share share_n vdd 0 old_pixel cf={c
 
 .control
 let at = 3 * t_period + t_sample
-let t_stop = 4 * t_period + t_eval
+let t_stop = 3 * t_period + t_sample + t_edge
 tran 10p $&t_stop
 
 * the fourth sampling instant, once the bias has settled from power-up

@@ -39,19 +39,19 @@ Vref vref 0 PWL(0 0 1n {vref_ratio*vdd})
 .csparam t_pre_end={t_pre_end}
 .csparam t_edge={t_edge}
 .csparam t_eval={t_eval}
-.csparam t_strobe_end={t_strobe_end}
+.csparam t_pre={t_pre}
 .csparam conversions=4
 
 Xridge plate_r shield_r vb vref pre_n rst share share_n strobe out_r vdd vddc 0 lumped_pixel cf={cf_ridge}
 Xvalley plate_v shield_v vb vref pre_n rst share share_n strobe out_v vdd vddc 0 lumped_pixel cf={cf_valley}
 
 .control
-let t_stop = conversions * t_period + t_eval
+let t_stop = conversions * t_period + t_pre
 tran 10p $&t_stop
 
-* every conversion from power-up counts; the shields are taken at the sampling instant, and OUT once the
-* next period's strobe has decided. The shield's level in PRE is read as PRE_N starts to rise, before the
-* switch's gate edge couples into it.
+* every conversion from power-up counts; the shields are taken at the sampling instant, and OUT as the
+* period ends, once its own strobe has decided. The shield's level in PRE is read as PRE_N starts to rise,
+* before the switch's gate edge couples into it.
 let supply = v(vdd)[length(v(vdd)) - 1]
 let rv_min = 10
 let track_max = 0
@@ -62,7 +62,7 @@ let k = 0
 while k lt conversions
   let at = k * t_period + t_sample
   let pre_end = k * t_period + t_pre_end - t_edge / 2
-  let read = (k + 1) * t_period + t_strobe_end
+  let read = (k + 1) * t_period
   meas tran ridge find v(shield_r) at=$&at
   meas tran valley find v(shield_v) at=$&at
   meas tran plate_ridge find v(plate_r) at=$&at
@@ -98,9 +98,10 @@ while k lt conversions
   let k = k + 1
 end
 
-* VB during the last conversion's evaluation
-let eval_start = (conversions - 1) * t_period + t_eval
-let eval_end = (conversions - 1) * t_period + t_sample
+* VB during the last conversion's evaluation; the window stops short of SHARE's edges, where the tail switch
+* kicks VB
+let eval_start = (conversions - 1) * t_period + t_eval - t_edge / 2
+let eval_end = (conversions - 1) * t_period + t_sample - t_edge / 2
 meas tran vb_high max v(vb) from=$&eval_start to=$&eval_end
 meas tran vb_low min v(vb) from=$&eval_start to=$&eval_end
 * currents over the last two conversions, per pixel

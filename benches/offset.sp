@@ -16,9 +16,9 @@ Vhalfn cm inn 0
 
 X1 inp inn vb share share_n strobe out vdd 0 comparator
 
-* the first strobe, before any auto-zero, sets OUT at random; the conversion's own decision is read as the
-* next EVAL starts, after the second strobe has ended and the SR latch holds it
-.csparam t_stop={t_period + t_eval}
+* one conversion from the operating point; its strobe comes 6 ns after the sampling instant and the decision
+* is read at the end of the period, before the next PRE
+.csparam t_stop={t_period}
 
 .control
 set low = -0.02

@@ -17,11 +17,11 @@ Vhalfn cm inn PWL(0 {-vdiff/2} {t_turn - t_edge/2} {-vdiff/2} {t_turn + t_edge/2
 
 X1 inp inn vb share share_n strobe out vdd 0 comparator
 
-* the second conversion is sampled one period after the first and decided in the strobe that follows;
-* the run ends as the next EVAL starts, and the SR latch holds OUT from the strobe's end
+* each conversion is decided in its own period, 6 ns after its sampling instant; the run ends with the second
+* period, before the next PRE
 .csparam sign={vdiff}
 .csparam t_second={t_period + t_sample}
-.csparam t_stop={t_period + t_sample + t_eval}
+.csparam t_stop={2 * t_period}
 
 .control
 tran 20p $&t_stop

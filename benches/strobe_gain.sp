@@ -17,10 +17,10 @@ Vhalfn cm inn 0
 
 X1 inp inn vb share share_n strobe out vdd 0 comparator
 
-* the first conversion is sampled at t_sample and its strobe rises in the next period
+* the first conversion is sampled at t_sample and its strobe rises 6 ns later
 .csparam v_in={v_in}
-.csparam t_strobe_edge={t_period + t_strobe}
-.csparam t_stop={t_period + t_strobe + t_edge}
+.csparam t_strobe_edge={t_strobe}
+.csparam t_stop={t_strobe + t_edge}
 
 .control
 let half = v_in / 2

@@ -18,21 +18,22 @@ Vhalfn cm inn PULSE({-v_in/2} {v_in/2} {t_pre - t_edge/2} {t_edge} {t_edge} {t_p
 
 X1 inp inn vb share share_n strobe out vdd 0 comparator
 
-* conversion k is sampled at the end of period k and decided in the strobe of period k + 1
+* conversion k is sampled and decided in period k, and OUT is read as that period ends
 .csparam t_period={t_period}
-.csparam t_read={t_eval}
+.csparam t_pre={t_pre}
 .csparam conversions=5
 
 .control
-let t_stop = (conversions + 1) * t_period
+let t_end = conversions * t_period
+let t_stop = t_end + t_pre
 tran 20p $&t_stop
 
-* OUT as the next EVAL starts, once the strobe has ended: high after an even conversion, low after an odd one
+* OUT before the next PRE: high after an even conversion, low after an odd one
 let half = v(vdd)[0] / 2
 let wrong = 0
 let k = 0
 while k lt conversions
-  let at = (k + 1) * t_period + t_read
+  let at = (k + 1) * t_period
   meas tran level find v(out) at=$&at
   if (level gt half) ne (k % 2 eq 0)
     let wrong = wrong + 1
@@ -42,8 +43,8 @@ end
 
 * the last four periods hold two decisions of each sign
 if wrong eq 0
-  let from = (conversions - 3) * t_period
-  meas tran iavg avg i(vdd) from=$&from to=$&t_stop
+  let from = (conversions - 4) * t_period
+  meas tran iavg avg i(vdd) from=$&from to=$&t_end
   let icomp_ua = -1e6 * iavg
   print icomp_ua
 else

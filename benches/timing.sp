@@ -17,8 +17,8 @@ X1 inp inn vb share share_n strobe out vdd 0 comparator
 
 * the second sampling instant is timed, after one whole conversion
 .csparam t_second={t_period + t_sample}
-.csparam t_moves={2 * t_period + t_pre - t_edge / 2}
-.csparam t_stop={2 * t_period + t_pre}
+.csparam t_latch={t_period + t_strobe - t_edge / 2}
+.csparam t_stop={t_period + t_strobe}
 
 .control
 tran 5p $&t_stop
@@ -37,11 +37,11 @@ end
 let margin_zero_ps = 1e12 * (plate_moves - zero_off)
 print margin_zero_ps
 
-* CA's plate has reached INN once it stays within 1 mV of it; PRE starts to move the shield at t_moves
+* CA's plate has reached INN once it stays within 1 mV of it; the latch starts to decide at t_latch
 let error = abs(v(x1.ta) - v(inn))
 meas tran settled when error=1m fall=last from=$&t_second
-let margin_pre_ps = 1e12 * ($&t_moves - settled)
-print margin_pre_ps
+let margin_strobe_ps = 1e12 * ($&t_latch - settled)
+print margin_strobe_ps
 .endc
 
 .end

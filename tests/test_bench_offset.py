@@ -11,9 +11,8 @@ DECK = BENCHES / 'offset.sp'
 VCM = 2.25
 TRIAL = 'tran 50p $&t_stop'
 INSTANCE = 'X1 inp inn vb share share_n strobe out vdd 0 comparator'
-# the second stage's floating inputs before the first auto-zero; their difference decides the first strobe.
-# The first stage's inputs cannot do it, because CC passes no DC difference on to the latch.
-FIRST = {'high': '.ic v(x1.ga2)=2.4 v(x1.gb2)=2.1', 'low': '.ic v(x1.ga2)=2.1 v(x1.gb2)=2.4'}
+# the NOR latch's state at the operating point, which the conversion's own strobe must overturn or keep
+FIRST = {'high': '.ic v(out)=3.3 v(x1.outb)=0', 'low': '.ic v(out)=0 v(x1.outb)=3.3'}
 
 
 def offset(folder, vos, deck=DECK, case='offset_source.spice'):
@@ -61,9 +60,9 @@ def every(log, name):
 
 @pytest.fixture(scope='module')
 def from_both_states(tmp_path_factory):
-    """The search with OUT set high and set low by the first strobe of every trial, before its own decision."""
-    probes = [f'meas tran first_out find v(out) at={phases()["t_eval"]}',
-              'let strobe_read = v(strobe)[length(v(strobe)) - 1]', 'print strobe_read']
+    """The search with OUT set high and set low before the strobe of every trial."""
+    probes = [f'meas tran first_out find v(out) at={phases()["t_sample"]}',
+              'let read_at = time[length(time) - 1]', 'print read_at']
     results = {}
     for state, line in FIRST.items():
         folder = tmp_path_factory.mktemp(state)
@@ -73,12 +72,12 @@ def from_both_states(tmp_path_factory):
         figures = offset(folder / 'run', 0.0, deck=deck, case=None)
         log = (folder / 'run' / 'run.log').read_text()
         results[state] = {'offset_mv': figures['offset_mv'], 'first_out': every(log, 'first_out'),
-                          'strobe_read': every(log, 'strobe_read')}
+                          'read_at': every(log, 'read_at')}
     return results
 
 
 @pytest.mark.parametrize('state', FIRST)
-def test_first_strobe_sets_out_as_asked(from_both_states, state):
+def test_out_holds_the_state_asked_until_the_strobe(from_both_states, state):
     half = spice.CORNERS['tt'].vdd / 2
     levels = from_both_states[state]['first_out']
     assert len(levels) == 10, 'the search no longer makes ten trials'
@@ -86,9 +85,11 @@ def test_first_strobe_sets_out_as_asked(from_both_states, state):
 
 
 @pytest.mark.parametrize('state', FIRST)
-def test_decision_is_read_after_the_strobe(from_both_states, state):
-    levels = from_both_states[state]['strobe_read']
-    assert len(levels) == 10 and max(levels) < 0.01
+def test_decision_is_read_after_the_strobe_and_before_the_next_pre(from_both_states, state):
+    times = phases()
+    read = from_both_states[state]['read_at']
+    assert len(read) == 10
+    assert all(times['t_strobe'] + 2e-9 < at <= times['t_period'] + times['t_pre'] - times['t_edge'] for at in read)
 
 
 def test_offset_does_not_depend_on_the_previous_decision(from_both_states):

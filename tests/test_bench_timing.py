@@ -7,7 +7,7 @@ from proxel import spice
 
 DECK = BENCHES / 'timing.sp'
 VCM = 1.2
-FIGURES = ['margin_zero_ps', 'margin_pre_ps']
+FIGURES = ['margin_zero_ps', 'margin_strobe_ps']
 RUN = 'tran 5p $&t_stop'
 WAVE = 'wrdata wave.txt v(share_n) v(x1.sd_a) v(x1.sdn_a) v(x1.ta) v(inn) v(vdd)'
 INSTANCE = 'X1 inp inn vb share share_n strobe out vdd 0 comparator'
@@ -46,8 +46,8 @@ def from_waveform(folder):
     assert error[-1] < 1e-3, "CA's plate is not within 1 mV of INN at the end of the run"
     settled = crossings(time, error, 1e-3, False)
     settled = settled[settled > second][-1]
-    moves = 2 * times['t_period'] + times['t_pre'] - times['t_edge'] / 2
-    return {'margin_zero_ps': (plate_moves - zero_off) * 1e12, 'margin_pre_ps': (moves - settled) * 1e12}
+    latch = times['t_period'] + times['t_strobe'] - times['t_edge'] / 2
+    return {'margin_zero_ps': (plate_moves - zero_off) * 1e12, 'margin_strobe_ps': (latch - settled) * 1e12}
 
 
 @pytest.mark.parametrize('name', FIGURES)

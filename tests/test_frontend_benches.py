@@ -72,12 +72,13 @@ def lumped_from_waveform(folder):
         pre_end = k * PERIOD + PHASES['t_pre_end'] - PHASES['t_edge'] / 2
         pre += [supply - at(time, shield_r, pre_end), supply - at(time, shield_v, pre_end)]
         valley.append(low)
-        # the conversion is decided in the next period's strobe
-        read = (k + 1) * PERIOD + PHASES['t_strobe_end']
+        # the conversion is decided by its own strobe and read as its period ends
+        read = (k + 1) * PERIOD
         errors += at(time, out_r, read) < supply / 2
         errors += at(time, out_v, read) > supply / 2
     last = CONVERSIONS - 1
-    evaluation = (time >= last * PERIOD + PHASES['t_eval']) & (time <= last * PERIOD + PHASES['t_sample'])
+    start = last * PERIOD + PHASES['t_eval'] - PHASES['t_edge'] / 2
+    evaluation = (time >= start) & (time <= last * PERIOD + PHASES['t_sample'] - PHASES['t_edge'] / 2)
     window = ((CONVERSIONS - 2) * PERIOD, CONVERSIONS * PERIOD)
     return {
         'rv_diff_mv': 1000 * min(rv),
@@ -152,7 +153,7 @@ def test_comparator_leaves_the_tracking(lumped, corner):
 def test_front_end_current_is_its_gated_tail(lumped):
     # hand estimate: eight 5 uA tail units on for the 9.25 ns of EVAL, plus the plate's recharge in PRE
     # (43 fF and 5 fF from about 2.6 V, and 5 fF from about 1.8 V, back to 3.3 V, at 40 MHz, per pixel)
-    tail = 8 * 5.0 * 9.25 / 12.5
+    tail = 8 * 5.0 * (PHASES['t_sample'] - PHASES['t_eval']) / PERIOD
     plate = (48e-15 * 0.7 + 5e-15 * 1.5) / 2 * 40e6 * 1e6
     figures, _ = lumped('tt', 'fingers')
     assert figures['ifront_ua'] == pytest.approx(tail + plate, rel=0.1)

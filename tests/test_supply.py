@@ -10,7 +10,7 @@ from proxel.blocks import comparator
 
 DECK = BENCHES / 'supply.sp'
 POINT = {'vcm': 2.25}
-AVERAGE = '  meas tran iavg avg i(vdd) from=$&from to=$&t_stop'
+AVERAGE = '  meas tran iavg avg i(vdd) from=$&from to=$&t_end'
 # the pixel's bias: 5 uA into one 2/1 unit
 BIAS = ['Ibias vbias vb 5u', 'XMB vb vb 0 0 sg13_hv_nmos w=2u l=1u']
 TAIL_NODES = {'stage1': 'T1', 'stage2': 'T2'}
@@ -41,9 +41,9 @@ def split(tmp_path_factory):
     text = characterise.split_deck(DECK.read_text())
     text = text.replace('.control', '.save all ' + ' '.join(f'@n.x1.{name}.nsg13_hv_nmos[ids]' for name in names)
                         + '\n\n.control', 1)
-    averages = [f'  meas tran tail_{name} avg @n.x1.{name}.nsg13_hv_nmos[ids] from=$&from to=$&t_stop'
+    averages = [f'  meas tran tail_{name} avg @n.x1.{name}.nsg13_hv_nmos[ids] from=$&from to=$&t_end'
                 for name in names]
-    averages += [f'  meas tran node_{node} avg v(x1.{node}) from=$&from to=$&t_stop' for node in TAIL_NODES.values()]
+    averages += [f'  meas tran node_{node} avg v(x1.{node}) from=$&from to=$&t_end' for node in TAIL_NODES.values()]
     text = after_each(text, AVERAGE, '\n'.join(averages))
     expect = [f'tail_{name}' for name in names] + [f'node_{node}' for node in TAIL_NODES.values()]
     return spice.run(text, 'tt', POINT, [netlist], workdir=folder, expect=characterise.SPLIT_FIGURES + tuple(expect))
@@ -87,12 +87,10 @@ def test_stage_draws_its_mirrored_tail_current(split, tmp_path, stage):
 
 
 def half_rate(folder):
-    """The split bench at 20 MHz: the period and the sampling instant doubled, every other edge where it was."""
+    """The split bench at 20 MHz: the period doubled, every edge where it was in the period."""
     text = PHASES.read_text()
-    edits = [('t_period=12.5n', 't_period=25n'), ('t_sample=12.5n', 't_sample=25n')]
-    for old, new in edits:
-        assert old in text, f'{PHASES} no longer has {old}'
-        text = text.replace(old, new)
+    assert 't_period=25n' in text, f'{PHASES} no longer has t_period=25n'
+    text = text.replace('t_period=25n', 't_period=50n')
     phases_path = folder / 'phases.sp'
     phases_path.write_text(text)
     deck = characterise.split_deck(DECK.read_text())
