@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. Rows 12 and 13 come from the comparator's own design runs. Rows 14 to 18 are cases C, E, A, B and D of the review of the floor plan and the corners, made by reading and hand calculation, with case C rerun on the extracted comparator (40 samples) and case E found by measurement. Rows 19 to 21 were found with the lumped front end bench (doc/frontend.rst). Rows F to N are the findings of the review of the sampling comparator and of its feasibility runs on the schematic, with what the extracted cell showed. A row whose cover names a block that is not built yet, or a row that is not met, has its item in ``signoff/pending``.
+Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. Rows 12 and 13 come from the comparator's own design runs. Rows 14 to 18 are cases C, E, A, B and D of the review of the floor plan and the corners, made by reading and hand calculation, with case C rerun on the extracted comparator (40 samples) and case E found by measurement. Rows 19 to 21 were found with the lumped front end bench (doc/frontend.rst). Rows F to N are the findings of the review of the sampling comparator and of its feasibility runs on the schematic, with what the extracted cell showed. Rows O to T are the findings of the review of the 40 MHz period, made by reading and hand calculation, with O and P found by measurement. A row whose cover names a block that is not built yet, or a row that is not met, has its item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Each row is a failing case found against the architecture, with its severity, th
      - EVAL of 5.75 ns leaves the valley shield 43 to 185 mV from the plate at the strobe, because a 1.8 V swing into about 100 fF at 25 uA takes 6.7 ns.
      - high
      - STROBE rises at 12.0 ns, 8.75 ns after EVAL starts. The tail carries 40 uA while on. Evaluation ends at the STROBE rising edge.
-     - The lumped front end bench takes tracking and the ridge-valley difference at the STROBE edge. Its tracking is 28 to 46 mV with the comparator on the shield (row 19). Rows tracking and rv_diff follow with the pixel.
+     - With the sampling comparator the end of evaluation is the sampling instant (SHARE falling), 9.25 ns after EVAL starts, and the lumped front end bench takes tracking and the ridge-valley difference there: 13.6 to 15.9 mV at 25 ns (doc/frontend.rst). Rows tracking and rv_diff follow with the pixel.
    * - 3
      - A StrongARM pair large enough for the offset row draws 40 to 100 fC from its gates at the strobe. SHIELD drops 0.4 to 0.6 V, a lightly loaded VREF drops more, and a valley reads as a ridge.
      - high
@@ -125,13 +125,13 @@ Each row is a failing case found against the architecture, with its severity, th
    * - G
      - From the sampling instant to the strobe there are only about 2 ns, so the preamplifier's gain at the strobe is set by gm / C at each stage's outputs, and a near-minimum latch alone breaks the offset row.
      - high
-     - Two auto-zeroed stages coupled through CC, and the latch sized from the gain at the strobe. On the first floor plan the extracted gain at the strobe was about 2, against about 9 on the schematic; the present floor plan, with each stage in two neighbouring rows and empty tracks beside the floating nets, gives 4.4 to 7.1 at 1.2 V against 15 to 17 on the schematic, and latch inputs of 6/0.5.
-     - Row offset_3sigma, 40 samples at three corners and three common modes on the extracted cell, in every sign-off run: not met at one of the nine points (7.4 to 10.2 mV). The offset budget in doc/comparator.rst is compared there with the Monte Carlo figure.
+     - Two auto-zeroed stages coupled through CC, and the latch sized from the gain at the strobe. With the 6 ns hold window of the 25 ns period (row O) the extracted gain at the strobe is 28 to 34 at 1.2 V, against 4.4 to 7.1 with the 2 ns of the 12.5 ns period.
+     - Row offset_3sigma, 40 samples at three corners and three common modes on the extracted cell, in every sign-off run: met, 2.2 to 4.5 mV. The offset budget in doc/comparator.rst is compared there with the Monte Carlo figure.
    * - H
      - The power table gave the latch and SR latch 60 fC a decision, while a near-minimum latch with its SR latch drew 112 to 155 fC on its schematic.
      - high
      - The comparator_current row stays at 10 uA. The current is split by group on the extracted cell.
-     - Row comparator_current at three corners and common modes: not met (64.3 to 73.6 uA extracted). The split and three attempts are in doc/comparator.rst.
+     - Row comparator_current at three corners and common modes: not met (43.6 to 48.1 uA extracted at 25 ns). The split is in doc/comparator.rst.
    * - I
      - CA and CB with their TopMetal1 top plates on the floating inputs couple 0.3 to 0.5 fF from the shield, and the shield's return to VDD before the strobe moves the floating input by 30 to 50 mV. A TopMetal1 ring does not fit beside the shield.
      - high
@@ -160,5 +160,35 @@ Each row is a failing case found against the architecture, with its severity, th
    * - N
      - With STROBE high for 1 ns a late decision at ss_hot and 1.2 V crossed half VDD and was lost when STROBE fell.
      - medium
-     - STROBE is high from 2.0 ns after the sampling instant until 0.1 ns before the next EVAL (benches/phases.sp). The NOR latch was enlarged (1.2/0.45 and 2.4/0.4) when the extracted cell at ss_hot left OUT near half VDD at the read.
-     - Row resolve at ss_hot, 1.2 V, both signs, in every sign-off run: not met for +5 mV at ss_hot and 1.2 V and 2.25 V.
+     - STROBE is high from 6 ns after the sampling instant until 0.1 ns before the next EVAL (benches/phases.sp). The NOR latch was enlarged (1.2/0.45 and 2.4/0.4) when the extracted cell at ss_hot left OUT near half VDD at the read.
+     - Row resolve at three corners, three common modes and both signs, in every sign-off run: met, 6.41 to 6.91 ns on the extracted cell.
+   * - O
+     - The plan gave one 40 MHz period as 12.5 ns, and every bench ran at 80 MHz. The preamplifier had 2 ns before the strobe, for a gain of 4.4 to 7.1 on the extracted cell, the offset reached 10.2 mV at ss_hot and 1.2 V, and the supply bench counted every switched charge twice (64.3 to 73.6 uA).
+     - high
+     - A 25 ns period with the same PRE and EVAL, a 6 ns hold window and STROBE from 18.5 ns to 28.15 ns. Every bench reads its decision in the same period, before the next PRE.
+     - tests/test_phases.py simulates benches/phases.sp and fails a period other than 25 ns, edges out of order, a strobe before the sampling instant or a hold window off 6 ns. In the sign-off run with the benches of commit 63f800b the same cell gives a gain of 28 to 34 at the strobe, offset_3sigma 2.2 to 4.5 mV and resolve 6.41 to 6.91 ns, both met, and 43.6 to 48.1 uA.
+   * - P
+     - The power table gave the preamplifier about 6 uA and the latch, output stage and drivers 4 uA. A lighter cell drew 26.4 to 31.9 uA, of which 17 to 23 uA is switched charge. A sizing search that scores the worst margin over all rows would chase the 10 uA row and shrink the tails and latch until the offset row failed too.
+     - high
+     - The table carries the measured figures and the 10 uA row is expected to be missed. pixel_current binds, with about 33 uA for the comparator. The sizing score takes the specification's rows alone until all are met.
+     - Open. Row comparator_current and its recorded attempts at 25 ns (the issue on the comparator's current and VREF load), pixel_current on the frontend bench, and the sizing objective's test (planned:sizing:worst_corner), all in signoff/pending.
+   * - Q
+     - The buffer tail is switched at its source, so its channel charge (about 17 fC at 40 uA) leaves VB at every EVAL and returns at the sampling instant, and the preamplifier's tails share VB. A bench with two pixels hides how a row of eight kicks one line.
+     - medium
+     - The switch stays. The frontend bench loads VB with the switched tails of eight pixels, and the tile's bias is driven from the array's edge.
+     - Open. The frontend bench on the extracted pixel with a row's tails on VB (pixel:spec:tracking and the rows after it in signoff/pending), then the tile (planned:cell:tile8x8).
+   * - R
+     - A hold capacitor that follows the replica's shield for the whole of EVAL starts every EVAL near VDD, so each VREF line swings about 1.1 V a period, and a driver sized for one line moves a tile's eight lines (1.3 to 1.8 pF) only 0.14 V in 9.25 ns.
+     - medium
+     - The hold capacitor joins the replica's shield only for the last 2 to 3 ns of EVAL, on the reference's own phase, and VREF moves only by its change from one conversion to the next.
+     - Open. The reference bench on the tile's VREF load from power-up, with the reference (planned:cell:reference).
+   * - S
+     - The design point did not follow from the plan's equation: with Cp = Cs = 12 fF at 3.3 V it gives 2.71 V and 1.66 V, not 2.55 V and 1.4 V, and the kick and the valley's swing carried the same error.
+     - low
+     - The table, the kick (about 2.1 fC each way) and the swing (1.6 V at tt, 1.8 V at ss_hot) were recomputed.
+     - tests/test_peer.py holds the sympy peer at Cp = Cs = 12 fF (ridge 2.7016 V, valley 1.6363 V with Cns 0.15 fF). The replica's finger sized from the equation comes with the reference (planned:cell:reference).
+   * - T
+     - The noise bench as planned read the held difference at the sampling instant, before CA's plate had moved, which leaves out kT/C of CA and CB, and its noise sources left out the preamplifier's devices, whose noise the auto-zero loop freezes on CA and CB.
+     - low
+     - The noise bench reads the preamplifier's input difference just before STROBE, divided by the attenuation, with trnoise sources on the preamplifier's devices too.
+     - Open. Row snr with the noise bench (pixel:spec:snr in signoff/pending).

@@ -108,7 +108,7 @@ Each cell is drawn in rows by the same placer and router as the comparator (doc/
 Buffer comparison
 -----------------
 
-``benches/compare.sp`` puts both buffers on equal lumped pixel loads: finger 43 fF (ridge) or 0.1 fF (valley), Cp 5 fF plus the switches' own capacitance, Cps 22 fF, 80 fF from the shield to ground and Cs 12 fF. Each pixel has the plate, shield and NS switches and its buffer's gated tail. The bias comes from current_mirror with 10 uA into its diode side, and its output sets VBP in a PMOS diode of two tail units, so both tails carry 40 uA. VB and VBP each carry 1 pF for the column's bias line. The bench runs four conversions from power-up and prints the shield's ridge-valley difference at the fourth STROBE edge (49.5 ns). The rows new_buffer_rv and old_buffer_rv print it and gate nothing.
+``benches/compare.sp`` puts both buffers on equal lumped pixel loads: finger 43 fF (ridge) or 0.1 fF (valley), Cp 5 fF plus the switches' own capacitance, Cps 22 fF, 80 fF from the shield to ground and Cs 12 fF. Each pixel has the plate, shield and NS switches and its buffer's gated tail. The bias comes from current_mirror with 10 uA into its diode side, and its output sets VBP in a PMOS diode of two tail units, so both tails carry 40 uA. VB and VBP each carry 1 pF for the column's bias line. The bench runs four conversions from power-up and prints the shield's ridge-valley difference at the fourth sampling instant (87.5 ns). The rows new_buffer_rv and old_buffer_rv print it and gate nothing.
 
 .. list-table:: Ridge-valley difference at the comparator input (mV), ``signoff run signoff/pixel.toml`` at commit a9ce5e2, extracted buffers
    :header-rows: 1
@@ -138,7 +138,7 @@ Front end on lumped loads
 
 ``benches/lumped.sp`` is the development bench of the front end. It has the loads of the compare bench and, for each of a ridge and a valley pixel, the switches (plate PMOS 1/0.45, shield PMOS 4/0.45, NS reset NMOS 0.5/0.45, a transmission gate of 0.5/0.45 devices, tail switch NMOS 4/0.45), buffer5t and the sampling comparator with INP on SHIELD and INN on VREF. VREF is 0.665 VDD, between the ridge and valley levels, from a source that rises with the supplies over the first 1 ns and is DC after that. The phases are those of ``benches/phases.sp``. The bench starts from power-up and counts every conversion, the first included. It is not a row of the sign-off; it runs with ``signoff sim signoff/pixel.toml lumped --corner C``.
 
-.. list-table:: Lumped front end with the sampling comparator, ``signoff sim signoff/pixel.toml lumped`` at the commit that brings the comparator's second floor plan (extracted cells)
+.. list-table:: Lumped front end with the sampling comparator at 25 ns, ``signoff sim signoff/pixel.toml lumped`` at commit 63f800b (extracted cells)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -151,42 +151,46 @@ Front end on lumped loads
      - 694
      - 913
    * - Tracking at the sampling instant, worst (mV)
-     - 15.0
-     - 16.4
-     - 13.8
+     - 14.7
+     - 15.9
+     - 13.6
    * - Shield below VDD at the end of PRE (mV)
-     - -0.2
+     - 0.1
      - 0.8
-     - -0.1
+     - 0.1
    * - Valley level, least (V)
      - 1.76
-     - 1.67
+     - 1.66
      - 1.85
    * - VB swing in EVAL (mV)
-     - 25.5
-     - 27.1
-     - 24.0
+     - 19.5
+     - 19.9
+     - 19.4
    * - Front end current, per pixel (uA)
-     - 29.9
-     - 29.1
-     - 30.8
+     - 14.3
+     - 13.9
+     - 14.7
    * - Comparator current, per pixel (uA)
-     - 61.1
-     - 58.0
-     - 64.5
+     - 42.9
+     - 41.4
+     - 44.8
+   * - Pixel current, front end and comparator (uA)
+     - 57.2
+     - 55.3
+     - 59.4
    * - Wrong decisions
      - 0
      - 0
      - 0
 
-The front end draws its gated tail, 40 uA for 9.25 ns of 12.5 ns, plus about 0.4 uA to recharge the plates, and the shield's recharge through its switch returns the charge that the tail took from it. tests/test_frontend_benches.py compares the figure with that estimate and measures every figure again from the waveform. On the schematic the same tests hold the tracking within 5 mV of a run without the comparator (tests/cases/no_comparator.spice) at each corner.
+The front end draws its gated tail, 40 uA for 9.25 ns of the 25 ns period, plus about 0.2 uA to recharge the plates, and the shield's recharge through its switch returns the charge that the tail took from it. tests/test_frontend_benches.py compares the figure with that estimate and measures every figure again from the waveform. On the schematic the same tests hold the tracking within 5 mV of a run without the comparator (tests/cases/no_comparator.spice) at each corner.
 
 The valley lies well above 1.3 V because Cs is still the design point's 12 fF, while the switches and the buffer's input add about 9 fF to the 5 fF of Cp. The ridge-valley difference leaves ample room above 350 mV at every corner.
 
 The continuous comparator that the sampling comparator replaced put its 16/2 input pair on SHIELD, which about doubled the shield's load and left the tracking at 28 to 46 mV, and its saturated preamplifier misread valleys because it recovered with a time constant of about 4 ns (doc/design_review.rst, rows 19 and 20). With the sampling comparator both are gone. Two results still stand against the pixel's rows:
 
-- The comparator draws 58 to 65 uA here, so the pixel would draw 87 to 95 uA against the 50 uA of pixel_current (doc/comparator.rst).
-- VB moves by 24 to 27 mV in each EVAL, because the gated tail draws its channel charge from VB when its source switch closes. With a 32/2 tail and no capacitance on VB, a design run lost half the tail current at ff_cold. The bench holds 1 pF on VB for the column's bias line.
+- The comparator draws 41 to 45 uA here, so the pixel draws 55 to 59 uA against the 50 uA of pixel_current (doc/comparator.rst).
+- VB moves by 19 to 20 mV in each EVAL, because the gated tail draws its channel charge from VB when its source switch closes. With a 32/2 tail and no capacitance on VB, a design run lost half the tail current at ff_cold. The bench holds 1 pF on VB for the column's bias line. The swing is taken between SHARE's edges, so the steps as the tail switch closes and opens are left out of it; at 12.5 ns, with the window on the edges, the same cells gave 24 to 27 mV.
 
 Peer
 ----
