@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The pixel's comparator is an auto-zeroed sampling comparator. Two NMOS-input preamplifier stages are zeroed during EVAL, each with its outputs joined to its own inputs, and the second stage takes the first stage's output through the coupling capacitors CCA and CCB, so that the first stage's offset is held on them. The input is sampled on CA and CB by their bottom plates when SHARE falls, at the end of EVAL, and the decision is made in the next PRE: a StrongARM latch evaluates on STROBE and drives a NOR latch through two inverters, which holds OUT until the next strobe. Every device is an hv device of the kit (sg13_hv_nmos, sg13_hv_pmos) and the four capacitors are cap_cmim.
+The pixel's comparator is an auto-zeroed sampling comparator. Two NMOS-input preamplifier stages are zeroed during EVAL, each with its outputs joined to its own inputs, and the second stage takes the first stage's output through the coupling capacitors CCA and CCB, so that the first stage's offset is held on them. The input is sampled on CA and CB by their bottom plates when SHARE falls, at the end of EVAL, and both stages amplify the held difference for 6 ns. A StrongARM latch then evaluates on STROBE and drives a NOR latch through two inverters, which holds OUT until the next strobe. The decision is made in the same 25 ns period as its sample, before the next PRE moves the shield. Every device is an hv device of the kit (sg13_hv_nmos, sg13_hv_pmos) and the four capacitors are cap_cmim.
 
 The schematic is written to ``cells/comparator.spice`` and the layout to ``build/gds/comparator.gds`` by ``make``, both from ``design/sizes.toml`` through ``proxel/blocks/comparator.py``.
 
@@ -32,7 +32,7 @@ Ports
      - High evaluates the StrongARM latch, low resets it (its nodes are precharged to VDD).
    * - OUT
      - output
-     - High when INP was above INN at the last sampling instant, valid from the end of the strobe until the next one.
+     - High when INP was above INN at the last sampling instant, valid from about 0.9 ns after STROBE rises until the next strobe.
    * - VDD, GND
      - supply
      - 3.135 V to 3.465 V, and ground and substrate.
@@ -40,7 +40,7 @@ Ports
 Phases
 ------
 
-``benches/phases.sp`` gives the phases of the pixel at 40 MHz, and every bench includes it. Times are the 50% points within the 12.5 ns period, with 50 ps edges.
+``benches/phases.sp`` gives the phases of the pixel at 40 MHz, and every bench includes it. Times are the 50% points within the 25 ns period, with 50 ps edges. ``proxel/phases.py`` simulates the file and checks the period, the order of the edges and the 6 ns from the sampling instant to the strobe (tests/test_phases.py).
 
 .. list-table::
    :header-rows: 1
@@ -51,13 +51,16 @@ Phases
      - In the comparator
    * - PRE
      - 0.5 to 3.0 ns
-     - The shield returns to VDD. CA's plate is on INN and the stages hold the sampled difference.
-   * - STROBE
-     - 2.0 to 3.15 ns
-     - The latch decides the conversion sampled at the end of the previous period, 2.0 ns after the sampling instant, and the NOR latch takes the decision.
+     - The shield returns to VDD. The stages are reset by the auto-zero of the EVAL that follows.
    * - SHARE
      - 3.25 to 12.5 ns
      - EVAL. The auto-zero switches are closed, CA's plate follows INP and CB's plate sits on INN. SHARE falling is the sampling instant.
+   * - hold
+     - 12.5 to 18.5 ns
+     - CA's plate is on INN and both stages regenerate on the held difference.
+   * - STROBE
+     - 18.5 to 28.15 ns
+     - The latch decides the conversion sampled 6 ns earlier, and the NOR latch takes the decision. STROBE stays high through the next PRE and falls just before the next EVAL.
 
 At the sampling instant SHARE_N opens the auto-zero switches first. One inverter later on each side, SD and SDN move the bottom plates: CA's plate leaves INP for INN and CB's plate moves from INN to INN through an identical pair of switches, so that both plates carry the same switch charge. The difference INP - INN then appears on GA1 - GB1 as alpha (INN - INP) with alpha = CA / (CA + C at GA1), and both stages amplify it until the strobe.
 
@@ -161,7 +164,7 @@ The extracted netlist (Magic's threshold at zero) couples 1 aF from INP to GA1 a
 Results
 -------
 
-The figures come from ``signoff run signoff/pixel.toml`` on the extracted cell at the commit that brings this text. Offset is mean plus or minus 3 sigma of 40 mismatch samples.
+The figures come from ``signoff run signoff/pixel.toml`` on the extracted cell with the benches of commit 63f800b, at the 25 ns period. Offset is mean plus or minus 3 sigma of 40 mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -173,15 +176,15 @@ The figures come from ``signoff run signoff/pixel.toml`` on the extracted cell a
      - Status
    * - offset_3sigma
      - 10 mV
-     - 7.4 to 10.2 mV, worst at ss_hot and 1.2 V (mean +1.8 mV, sigma 2.8 mV)
-     - not met, 1 of the 9 points
+     - 2.2 to 4.5 mV, worst at ff_cold and 2.25 V (mean +0.17 mV, sigma 1.43 mV)
+     - met
    * - resolve (5 mV)
      - 12.5 ns
-     - 2.49 to 3.15 ns in all 18 runs
+     - 6.41 to 6.91 ns in all 18 runs
      - met
    * - comparator_current
      - 10 uA
-     - 64.3 to 73.6 uA
+     - 43.6 to 48.1 uA
      - not met
    * - comparator_load_shield
      - 20 fF
@@ -207,19 +210,24 @@ Mean and sigma of the offset at each point (mV), from the same run:
      - 2.25 V
      - 3.3 V
    * - tt
-     - +0.2, 2.39
-     - -1.5, 2.59
-     - -2.0, 2.31
+     - -0.14, 1.09
+     - -0.25, 1.12
+     - -0.14, 1.08
    * - ss_hot
-     - +1.8, 2.79
-     - -1.0, 2.91
-     - -1.8, 2.67
+     - +0.05, 0.92
+     - -0.30, 0.91
+     - -0.35, 0.86
    * - ff_cold
-     - +0.1, 2.47
-     - -0.0, 2.63
-     - -1.3, 2.43
+     - +0.07, 1.40
+     - +0.17, 1.43
+     - +0.10, 1.41
 
-The preamplifier's gain at the strobe at 1.2 V, from ``benches/strobe_gain.sp`` (``python -m proxel.characterise`` for the schematic, ``characterise.strobe_gain`` on the extracted netlist of the same run, design runs):
+The resolve time is the 6 ns hold window plus the latch's own decision, 0.41 to 0.91 ns. A positive input resolves 0.1 to 0.2 ns later than a negative one at every corner.
+
+Gain at the strobe
+------------------
+
+The preamplifier's gain at the strobe is the difference DB2 - DA2 at STROBE's rising edge over the held input, from ``benches/strobe_gain.sp``. The schematic's figures are in ``doc/comparator_gain.rst`` (``python -m proxel.characterise``), and the extracted ones come from ``characterise.strobe_gain`` on the extracted netlist of the run above (design runs).
 
 .. list-table::
    :header-rows: 1
@@ -230,70 +238,74 @@ The preamplifier's gain at the strobe at 1.2 V, from ``benches/strobe_gain.sp`` 
      - Extracted
      - DA2, DB2 (V), extracted
    * - tt, 1.2 V
-     - 17.05
-     - 6.02
-     - 2.16
+     - 63.8
+     - 33.2
+     - 2.18
    * - ss_hot, 1.2 V
-     - 14.97
-     - 4.42
-     - 1.95
+     - 78.4
+     - 33.9
+     - 1.97
    * - ff_cold, 1.2 V
-     - 15.42
-     - 7.07
-     - 2.38
+     - 44.6
+     - 28.0
+     - 2.40
 
-The extraction still takes two thirds of the gain. The new floor plan took the extracted gain at 1.2 V from 2.66, 2.14 and 2.96 to 7.59, 5.57 and 8.33 with latch inputs of 2/0.5 and CA of 2.4 um (attempt 4 below); the latch inputs of 6/0.5 that the final cell has load DA2 and DB2 and give some of it back, and they more than repay it in the latch's own offset.
+The gain hardly moves with the common mode (27.8 to 28.0 at ff_cold, 33.6 to 34.5 at ss_hot), because each stage's inputs sit at its own auto-zero level. Both stages regenerate once the auto-zero switches open, so the gain grows with the hold window: the same cell gave 4.4 to 7.1 with the 2 ns window of the 12.5 ns period. ff_cold has the least gain and the largest sigma of the offset.
 
 Offset budget
 -------------
 
-The budget is taken at the worst point of the row, ss_hot and 1.2 V, on the extracted cell without mismatch (nominal offset +1.23 mV). Each device's gate was shifted by 30 mV through a source in series with it, the change of the offset bench's result was divided by the shift and scaled to the device's own threshold sigma (7 mV um / sqrt(WL) for NMOS, 4.5 mV um / sqrt(WL) for PMOS), and the parts are the root sums of squares over their devices (design runs, one per device, with a scratch script that is not in the project). A first pass with 10 mV shifts gave steps of about 2 mV on devices that hardly matter, such as the NOR latch, because the bisection lands on either edge of the latch's unresolved zone; 30 mV shifts keep that step below 0.07 of the shift.
+The budget is taken at the worst point of the row, ff_cold and 2.25 V, by ``python -m proxel.budget NETLIST --corner ff_cold --vcm 2.25`` on the extracted netlist of the run above (design run, 131 offset runs, nominal offset +0.10 mV). Each schematic device's extracted pieces get a 30 mV source in series with their gates, one run with each sign, and the change of the offset over the shift is scaled to the device's threshold sigma (7 mV um / sqrt(WL) for NMOS, 4.5 mV um / sqrt(WL) for PMOS). Devices that the extraction cannot tell apart (the two halves of each pair and each tail) are shifted together with their summed width. The parts are the root sums of squares over their devices. The bisection's 0.04 mV step resolves a sensitivity to about 0.0007 of the shift, so rows below about 0.01 mV are noise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 55 20 25
+   :widths: 46 18 18 18
 
    * - Part
-     - Sigma at the input (mV)
-     - Largest device
-   * - Auto-zero residue of the first stage (pair, loads, tail)
-     - 1.28
-     - PX1A, 0.70 mV
-   * - Auto-zero residue of the second stage (pair, loads, tail)
-     - 1.49
-     - M2B, 1.13 mV
-   * - Injection mismatch of the auto-zero switches
+     - Sigma at the input, ff_cold, 2.25 V (mV)
+     - Sigma at the input, ss_hot, 1.2 V (mV)
+     - Largest device at ff_cold
+   * - First stage (pair, loads, tail)
+     - 0.61
+     - 0.68
+     - M1A and M1B, 0.35 mV each
+   * - Second stage (pair, loads, tail)
+     - 0.15
+     - 0.13
+     - M2A and M2B, 0.10 mV each
+   * - Auto-zero switches
      - 0.71
-     - AZ1A, 0.39 mV
-   * - The latch's offset over the gain in front of it
-     - 2.10
-     - LN2, 1.33 mV
-   * - The inverters and the NOR latch after it
-     - 1.23
-     - IN1, 0.91 mV
+     - 0.51
+     - AZ1A and AZ1B, 0.49 mV each
    * - Bottom-plate switches and their drivers
-     - 1.51
-     - SA2N, 1.04 mV
-   * - kT/C on CA and CB (hand calculation, noise, not in the Monte Carlo)
-     - 1.7
+     - 0.04
+     - 0.07
+     - SB1N, 0.03 mV
+   * - Latch
+     - 0.36
+     - 0.23
+     - LN2, 0.21 mV
+   * - Inverters and NOR latch
+     - 0.01
+     - 0.02
      -
-   * - Mismatch parts together
-     - 3.54
+   * - Threshold mismatch together
+     - 1.01
+     - 0.89
      -
    * - Monte Carlo, 40 samples (signoff run)
-     - 2.79
+     - 1.43
+     - 0.92
      -
 
-The sensitivities are still one-sided in part: a shift on LN2 moves the trip point by 0.13 times the shift and one on LN1 by 0.07 times, and M2B by 0.23 against M2A's 0.16. With about 4.4 of gain in front of it at this corner, the latch has not finished splitting Q1 and Q2 when STROBE falls for inputs within about 1 mV of the trip point: at the end of the strobe Q1 and Q2 are 1.82 V and 1.11 V for an input 0.1 mV past the trip point and 2.51 V and 0.37 V for 1 mV below it (design run on the extracted netlist). The inverters after the latch then take part in the decision, and the linear root sum overstates the Monte Carlo figure. The kT/C term is sqrt(2 kT / C) at 85 C with about 18 fF on each floating input (CA 7.6 fF, 7.4 fF of wiring, the pair's gates and the switch), 0.74 mV at GA1 - GB1, divided by alpha of about 0.43.
+The auto-zero switches of the first stage lead: their threshold mismatch becomes a mismatch of the charge that they inject into GA1 and GB1 when SHARE_N opens them, and nothing after the sampling instant removes it. The first stage's pair and loads follow, as their auto-zero residue. With 28 to 34 of gain in front of it, the latch adds 0.36 mV and the inverters and NOR latch nothing measurable, where at the 12.5 ns period the latch gave 2.1 mV and the inverters 1.2 mV. The two sides of every pair have equal sensitivities of opposite sign, and the offset is linear in the shift: for M1A at ff_cold the two signs move it by 2.148 mV and 2.149 mV.
 
-The bottom-plate switch SA2 carries a term of its own. While the shield returns to VDD in PRE, 0.31 fF of wiring from INP to TA (the two sides of SA1, whose contacts and stubs lie 0.8 um apart) drives about 0.6 uA into TA, which SA2 holds on INN: TA sits 4.5 mV above INN for the whole 1 ns of the ramp, and GA1 - GB1 moves by 1.3 mV while both stages regenerate. Removing that one capacitor from the extracted netlist moves DB2 - DA2 at the strobe from -3.9 mV to +10.7 mV for the same input (design runs at ss_hot and 1.2 V). SA2's on-resistance sets the size of this step, which makes SA2N's threshold matter, and the step is larger the lower the common mode. Making SA2's NMOS wider (0.8 um on all four switches, to keep their charge equal) cut sigma at every point but moved the mean at 2.25 V, and the cell with it missed the row at two points instead of one, 10.8 mV at worst at ss_hot and 2.25 V (mean -2.3 mV, sigma 2.84 mV; sigma 2.08 to 2.84 mV at the nine points against 2.31 to 2.91 mV), so the final cell keeps 0.5 um (last rows of the sizes table). Off switches from INP to TB and from INN to TA, which made the step common to both sides, left 12.5 mV on TA and 12.4 mV on TB and less than 0.1 mV between GA1 and GB1, but cost 57 um2 (1008.5 um2, over the goal), 4.3 fF on the shield input and 2.1 fF on VREF, and the offset at ss_hot and 1.2 V grew to 12.6 mV (sigma 3.84 mV) through the layout around them.
-
-The mean offset moves from +1.8 mV at 1.2 V to -1.8 mV at 3.3 V (ss_hot). On the schematic of the first floor plan's cell the mean was -0.15 mV. Making the extracted capacitors of side A and side B equal (each coupling replaced by the mean of itself and its mirror image, INP and INN left as they are) moves the nominal offset at ss_hot by +3.7, +5.9 and +3.8 mV at 1.2, 2.25 and 3.3 V (design runs), so the layout's asymmetries and the input network's own (INP moves, INN does not) partly cancel. The largest asymmetries left are at the drivers of the bottom-plate switches: SHARE's trunk lies beside Z_B and ZN_B, because SHARE_N takes the centre line (SHARE to Z_A 474 aF, to Z_B 1000 aF; to ZN_A 105 aF, to ZN_B 635 aF), and VB's trunk passes SDN_B (468 aF, none to SDN_A). Bringing VB to the top edge instead did not help (12.3 mV and 9.9 mV at ss_hot, 1.2 V and 2.25 V, with the switches of the last row; 13.7 mV and 10.5 mV without). A trunk for SHARE that is its own mirror image, in two halves, is the next step the router would need.
+The threshold terms explain about half the Monte Carlo variance at ff_cold (1.01 mV against 1.43 mV), and nearly all of it at ss_hot. The rest is the current-factor mismatch of the same devices and the mismatch of the cmim capacitors, which the Monte Carlo draws and the gate shifts leave out; the split between the two was not measured. kT/C on CA and CB, about 0.6 mV at GA1 - GB1 at -20 C with about 18 fF on each floating input, or 1.5 mV at the input after an attenuation of about 0.43, is noise and is not in the Monte Carlo (hand calculation).
 
 Current split
 -------------
 
-The split is taken on the extracted cell by ``python -m proxel.characterise supply build/signoff/pixel/netlists/comparator.spice``, which puts each group behind its own VDD source, at 2.25 V with the input's sign alternating (uA).
+The split is taken on the extracted cell by ``python -m proxel.characterise supply NETLIST``, which puts each group behind its own VDD source, at 2.25 V with the input's sign alternating (uA, design runs on the netlist of the run above).
 
 .. list-table::
    :header-rows: 1
@@ -307,281 +319,73 @@ The split is taken on the extracted cell by ``python -m proxel.characterise supp
      - Inverters and NOR latch
      - Drivers
    * - tt
-     - 68.5
+     - 45.6
      - 12.1
-     - 12.0
-     - 15.4
-     - 11.3
-     - 17.7
+     - 12.1
+     - 7.3
+     - 5.2
+     - 8.9
    * - ss_hot
-     - 64.4
+     - 43.7
      - 12.0
      - 11.9
-     - 13.6
-     - 10.2
-     - 16.7
+     - 6.6
+     - 4.8
+     - 8.3
    * - ff_cold
-     - 73.4
+     - 48.0
      - 12.3
-     - 12.2
-     - 17.4
-     - 12.7
-     - 18.9
-
-The two tails draw their 24 uA whatever the clock, and the other 44 uA is charge switched at 40 MHz, 1.1 pC a period. Against the cell before the present floor plan (64.1 uA at tt, latch inputs of 2/0.5), the latch draws 2.9 uA more and the drivers 2.5 uA more.
-
-Attempts at comparator_current
-------------------------------
-
-Each attempt changes the final sizes as given, is laid out and extracted like the cell, and is measured on the extracted netlist with the supply bench and its split at tt and 2.25 V, and with the offset bench without mismatch (nominal mean) at three corners and two common modes.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 40 12 22 18
-
-   * - Attempt
-     - Change from the final sizes
-     - Current (uA)
-     - Split at tt: stage 1, stage 2, latch, output, drivers (uA)
-     - Nominal mean offset (mV)
-   * - final
-     - none
-     - 64.1
-     - 12.1, 11.9, 12.5, 12.5, 15.2
-     - -3.9 to +0.3
-   * - 1
-     - Tails halved: stage 1 2 x 1.6/1 (8 uA), stage 2 2 x 0.8/1 (4 uA), second pair 2 a side
-     - 56.2
-     - 9.1, 5.2, 13.4, 13.3, 15.2
-     - -6.7 to +10.8
-   * - 2
-     - Drivers 0.3/0.45 and 0.6/0.4, inverters before the NOR latch 0.3/0.45 and 0.6/0.4
-     - 59.8
-     - 12.1, 11.9, 11.9, 10.8, 13.2
-     - -5.1 to -0.6
-   * - 3
-     - Attempts 1 and 2 together, with a latch of half the size (tail 2 x 0.5/0.5, inputs 1.2/0.5, cross-coupled 0.6)
-     - 49.9
-     - 9.1, 5.2, 10.4, 12.1, 13.2
-     - -4.1 to +4.0; at ss_hot no trip point within 20 mV
-
-Halving the tails saves 10 uA but costs the little gain the cell has, and the mean at ss_hot and 1.2 V leaves the row before any mismatch. Smaller drivers and inverters save 2 to 4 uA, because most of their charge is wiring. With all three changes the cell draws 49.9 uA and no longer decides at ss_hot. None of the three comes near 10 uA: the charge switched at 40 MHz on the drivers, the latch and the output stage alone is over 30 uA, and the two tails that the offset row needs take another 12 to 24 uA. The final sizes keep the tails and the drivers, for the offset row first.
-
-Attempts at offset_3sigma and resolve
--------------------------------------
-
-The first cell had the same circuit on another floor plan: the switches and drivers, the auto-zero switches, both pairs, both stages' loads and the latch in eight rows, so that DA1 and DA2 each reached four rows. It drew 2.4 um sampling capacitors, 2/0.5 latch inputs and cross-coupled loads of 0.4 um. Attempts 1 to 3 changed that cell; each was laid out, checked in DRC and LVS, and extracted like the cell. The strobe gain is ``characterise.strobe_gain`` on the extracted netlist at 1.2 V, and the offset is ``signoff sim signoff/pixel.toml offset --corner ss_hot --at vcm=1.2`` (40 samples, mean plus or minus 3 sigma), the worst point of the first cell.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 44 18 30
-
-   * - Attempt
-     - Change from the first cell
-     - Strobe gain, tt and ss_hot
-     - Offset at ss_hot and 1.2 V (mV)
-   * - first
-     - none
-     - 2.66, 2.14
-     - 26.9 (sigma 8.1)
-   * - 1
-     - Cross-coupled loads of both stages 0.8 and 1.0 wide, 1.6 and 2 times the diode loads, so that each stage regenerates after the auto-zero opens
-     - 3.73, 2.75 and 4.01, 2.95
-     - 21.4 (sigma 5.9) and 19.9 (sigma 6.3)
-   * - 2
-     - Layout only: the capacitors 0.5 um from the cell's edges, which lets DA1's trunk lie beside its pins (DA1 15.0 fF to 10.6 fF), and no GND tracks beside DA, GA2 and DA2
-     - 3.10, 2.51
-     - 25.8 (sigma 7.4, 39 samples; one did not trip within 20 mV)
-   * - 3
-     - Attempts 1 and 2 together, loads 1.6 and 2 times the diode loads
-     - 4.54, 3.34 and 5.04, 3.71
-     - 17.5 (sigma 4.8) and 19.5 (sigma 5.6)
-
-A larger latch tail (2 x 2/0.5) on attempt 1 made the offset worse, 27.3 mV. Attempt 3 with loads twice the diode loads went through the whole sign-off: offset 22.5 mV at worst (ss_hot, 2.25 V), with a mean of -2.7 mV to -6.2 mV at the nine points and sigma 4.2 to 5.9 mV. Its resolve row failed in 12 of 18 runs, because at 2.25 V and 3.3 V the mean offset lies beyond the 5 mV input at every corner and OUT stays high for either sign. The first cell kept its loads of 0.4 um, because it failed resolve in only 2 of 18 runs.
-
-Doubling the strobe gain brought sigma from 8.1 mV to about 5 mV, not to half, and the mean moved from about +3 mV to about -5 mV. The extracted cell without its wiring capacitance has a strobe gain of 16.4 at tt and 18.6 at ss_hot, and taking the wiring capacitance away from one pair of nodes at a time gives 5.4 (DA1, DB1), 6.7 (DA2, DB2), 4.0 (GA1, GB1) and 4.5 (GA2, GB2) at tt. Meeting the row on the extracted cell needs about a third of the present wiring on all four pairs, which the eight-row floor plan cannot give: DA1 and DA2 each reach four rows (auto-zero switches, both pairs, loads) and run beside each other in three channels, where 0.8 fF to 1.8 fF between them acts through the second stage's gain. A floor plan that puts each stage's pair, loads and auto-zero switches in neighbouring rows was attempt 4.
-
-Attempt 4 is that floor plan, with attempt 1's loads. Each step below was laid out and extracted by ``signoff sim``; DRC and LVS ran on the last step and on the final cell. The gain is at 1.2 V at tt, ss_hot and ff_cold; the nominal offset is the offset bench without mismatch (design runs).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 44 18 30
-
-   * - Step
-     - Layout
-     - Strobe gain
-     - Offset (mV)
-   * - 4a
-     - Each stage in two neighbouring rows
-     - 3.11, 2.58, 3.58
-     - nominal +14 to +19; 29 of 40 samples at ss_hot, 1.2 V beyond 20 mV
-   * - 4b
-     - 4a, with empty tracks beside the floating nets' tracks, SHARE_N's trunk on the centre line, the latch's gates turned to its own channel, VB at the bottom edge and no guard tracks
-     - 6.55, 4.91, 7.20
-     - nominal -12 to -20
-   * - 4c
-     - 4b with the guard tracks back
-     - 6.46, 4.79, 7.09
-     - nominal -4.0 to -5.1; -15.2 at ss_hot, 1.2 V (sigma 3.5)
-   * - 4d
-     - 4c with a tap between stage 1's auto-zero switches and its loads
-     - 7.42, 5.46, 8.24
-     - -12.6 at worst, 6 of 18 bounds outside 10 mV; resolve failed in 8 of 18 runs
-   * - 4e
-     - 4d with PMOS dummies beside stage 1's auto-zero switches
-     - 7.59, 5.57, 8.33
-     - +16.1 at worst (ss_hot, 1.2 V, mean +4.0, sigma 4.0), 8 of 18 bounds outside; resolve met in all 18 runs
-
-4a put SHARE_N's trunk at the edge on side B, and its edge at the sampling instant coupled more into side B than side A; making the coupling capacitors from SHARE_N symmetric in the extracted netlist of 4b took its nominal offset from about -15 mV to -1.8 mV. In 4d SHARE_N's stubs to stage 1's auto-zero switches still ended beside one of the two levels of DA1 and DB1 and not the other, 97 aF into DA1 against 81 aF into DB1; the dummies of 4e move the switches away from the pair's tracks.
-
-Step 4e has the floor plan of the final cell. The sizes on it were then changed one group at a time, each measured by the offset bench at ss_hot and 1.2 V, 40 samples (``signoff sim``, design runs), and three went through the whole row:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Change from step 4e
-     - Offset (mV)
-     - Sigma (mV)
-   * - Latch cross-coupled pairs 2/1 and 2/0.8
-     - 5 of 40 samples beyond 20 mV
-     -
-   * - Latch inputs 4/0.5
-     - 13.6
-     - 3.28
-   * - Latch inputs 4/0.5, cross-coupled NMOS 2/1
-     - 18.7
-     - 4.62
-   * - Stage 1 cross-coupled loads 1.0 wide
-     - 15.2
-     - 3.89
-   * - Latch inputs 6/0.5
-     - 11.7
-     - 3.00
-   * - Latch inputs 8/0.5
-     - 13.7
-     - 3.34
-   * - Latch inputs 6/0.5, stage 2 cross-coupled loads 0.8 wide
-     - 11.0
-     - 2.92
-   * - Latch inputs 6/0.5, stage 1 cross-coupled loads 1.0 wide
-     - 11.5
-     - 2.81
-   * - Latch inputs 6/0.5, CA and CB 2.2 um (cell G, the final cell)
-     - 10.2; 7.4 to 10.2 at the nine points
-     - 2.79
-   * - G, stage 2 cross-coupled loads 0.8 wide
-     - 11.1
-     - 3.11
-   * - G, stage 1 cross-coupled loads 1.0 wide
-     - 12.6
-     - 3.56
-   * - G, both of the last two
-     - 11.9
-     - 3.31
-   * - G, CA and CB 2.0 um
-     - no route (channel 3 has no free track for VDD)
-     -
-   * - G, latch inputs 5/0.5 or 7/0.5
-     - 11.4, 11.3
-     - 3.38, 3.58
-   * - G, CCA and CCB 2.2 um
-     - 12.8
-     - 3.73
-   * - G, auto-zero switches 0.4/0.4
-     - 10.3
-     - 3.25
-   * - G, latch tail 2 x 1.5/0.5 or 2 x 2/0.5
-     - 10.1, 10.2
-     - 2.84, 2.91
-   * - G, latch cross-coupled pairs 0.6 wide, tail 2 x 1.5/0.5
-     - 23.3
-     - 6.77
-   * - G, inverters after the latch 0.3/0.6 with a latch tail of 2 x 1.5/0.5
-     - 14.9
-     - 4.26
-   * - G, inverters after the latch 0.9/1.8 or 1.2/2.4
-     - 10.0, 12.7
-     - 2.86, 3.68
-   * - G, inverters after the latch 0.9/1.8, latch tail 2 x 1.5/0.5
-     - 10.2
-     - 3.01
-   * - G, latch reset devices 0.5/0.4
-     - 11.6
-     - 3.02
-   * - G, stage 1 tail 6/1 (15 uA)
-     - 9.8; 8.9 to 11.2 at the nine points
-     - 3.00
-   * - G, stage 2 tail 6/1
-     - 10.4
-     - 3.02
-   * - G, TA, TB and INN kept an empty track from other nets
-     - 15.0
-     - 3.23
-   * - G, INN kept an empty track from other nets
-     - 12.7
-     - 3.09
-   * - G, off switches SA3 (TA to INN) and SB3 (TB to INP) beside the centre line, so that INP reaches TB as it reaches TA
-     - 12.6; 1008.5 um2, shield load 21.3 fF
-     - 3.84
-   * - G, bottom-plate switches' NMOS and PMOS 0.8/0.45 and 1.2/0.4
      - 12.3
-     - 3.48
-   * - G, bottom-plate switches' NMOS 0.8/0.45
-     - 8.6; 6.6 to 10.8 at the nine points
-     - 2.58
-   * - G, bottom-plate switches' NMOS 1.0/0.45
-     - 11.6
-     - 3.64
+     - 8.2
+     - 5.8
+     - 9.4
 
-The offset moves by a few millivolts from one layout to the next, and the changes in sigma of 0.2 mV to 0.3 mV between neighbouring sizes are near the spread that 40 samples give (sigma's own sigma is about 11%); the samples are the same in every run, which makes the comparisons fairer than that spread suggests.
+The two tails draw their 24 uA whatever the clock. The other 21.4 uA at tt is charge switched once a period, 0.54 pC, about what a period switched at 12.5 ns, now at half the rate.
 
 Switch timing
 -------------
 
-``benches/timing.sp`` times the edges at the second sampling instant on the extracted cell. The auto-zero margin runs from SHARE_N reaching 90% of VDD, when the auto-zero switches are off, to the first bottom-plate driver (SD_A or SDN_A) leaving its rail by 10%. The PRE margin runs from CA's plate TA settling within 1 mV of INN to the start of PRE's edge, 0.5 ns after the sampling instant.
+``benches/timing.sp`` times the edges at the second sampling instant on the extracted cell. The auto-zero margin runs from SHARE_N reaching 90% of VDD, when the auto-zero switches are off, to the first bottom-plate driver (SD_A or SDN_A) leaving its rail by 10%. The strobe margin runs from CA's plate TA settling within 1 mV of INN to the start of STROBE's rising edge, 6 ns after the sampling instant.
 
-.. list-table::
+.. list-table:: ``signoff sim signoff/pixel.toml timing`` on the extracted cell at commit 63f800b (design runs)
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 34 33 33
 
    * - Corner, VCM
      - Auto-zero margin (ps)
-     - PRE margin (ps)
-     - Run
+     - Strobe margin (ns)
    * - ff_cold, 1.2 V
      - 48.4
-     - 192.0
-     - design run, extracted
+     - 5.69
    * - ff_cold, 2.25 V
      - 49.8
-     - 119.8
-     - design run, extracted
+     - 5.62
    * - ff_cold, 3.3 V
      - 50.0
-     - 106.7
-     - design run, extracted
+     - 5.61
    * - ss_hot, 1.2 V
      - 87.2
-     - 105.9
-     - design run, extracted
+     - 5.45
    * - ss_hot, 2.25 V
      - 89.4
-     - 180.9
-     - design run, extracted
+     - 5.25
    * - ss_hot, 3.3 V
      - 89.5
-     - 257.7
-     - design run, extracted
+     - 5.34
 
-The figures are from ``signoff sim signoff/pixel.toml timing`` on the final cell. TA now settles within 1 mV of INN at ss_hot and 3.3 V as well, where the first cell gave no PRE margin.
+The auto-zero margin is set by the drivers alone and does not depend on the period. TA settles on INN within 0.3 to 0.7 ns of the sampling instant, so the latch sees a settled plate at every point.
+
+At the 12.5 ns period
+---------------------
+
+Every bench up to this cell ran one conversion each 12.5 ns, which is 80 MHz, with STROBE 2 ns after the sampling instant. There the same extracted cell gave an offset of 7.4 to 10.2 mV (worst at ss_hot and 1.2 V, mean +1.8 mV, sigma 2.8 mV), resolve in 2.49 to 3.15 ns and 64.3 to 73.6 uA. With only 2 ns to regenerate, the preamplifier's gain at the strobe was 4.4 to 7.1, so the latch's and the inverters' offsets reached the input nearly whole, and at ss_hot the latch had not split Q1 and Q2 when STROBE fell for inputs within about 1 mV of the trip point. The supply bench counted every switched charge twice. The specification's clock is 40 MHz, one conversion each 25 ns, and the phases were corrected to it (doc/design_review.rst, row O). The attempts made at 12.5 ns on the earlier floor plans and sizes are in the project's history.
 
 The first comparator
 --------------------
 
-The comparator that this one replaced was a static preamplifier with resistive PMOS loads in front of a StrongARM latch, comparing the shield with VREF continuously. It met offset_3sigma (9.45 mV at ff_cold and 1.2 V) and resolve after extraction in 674 um2, but its 16/2 input pair put 76 to 78 fF on the shield, which let the shield track the plate only within 28 to 46 mV on the lumped bench; eight of its VREF inputs held a replica reference at 2.54 to 2.57 V instead of about 2.1 V; and its saturated preamplifier recovered with a time constant of about 4 ns, so that valleys were read as ridges. The sampling comparator takes its input only through CA and CB, and the auto-zero removes the recovery from the decision.
+The comparator that this one replaced was a static preamplifier with resistive PMOS loads in front of a StrongARM latch, comparing the shield with VREF continuously. It met offset_3sigma and resolve after extraction in 674 um2, but its 16/2 input pair put 76 to 78 fF on the shield, which let the shield track the plate only within 28 to 46 mV on the lumped bench. Eight of its VREF inputs held a replica reference at 2.54 to 2.57 V instead of about 2.1 V, and its saturated preamplifier recovered with a time constant of about 4 ns, so that valleys were read as ridges. The sampling comparator takes its input only through CA and CB, and the auto-zero removes the recovery from the decision.
 
 Open items
 ----------
 
-offset_3sigma, comparator_current and comparator_load_vref are not met on the extracted cell and stand in ``signoff/pending`` with these figures. The offset misses at one of the nine points, 10.2 mV at ss_hot and 1.2 V; the gain at the strobe, which the extraction still cuts to a third, and the latch's unresolved zone set its sigma, and the layout's asymmetries at the drivers of the bottom-plate switches and the shield's return through SA1 set its mean. INN carries CB, three switches and about 10 fF of wiring on INN and TB, which puts it 0.5 fF to 3.1 fF over its row. resolve is met at every point.
+comparator_current and comparator_load_vref are not met on the extracted cell and stand in ``signoff/pending`` with these figures. The two tails take 24 uA of the current and the latch, the output stage and the drivers another 20 to 23 uA. INN carries CB, three switches and about 10 fF of wiring on INN and TB, which puts it 0.5 fF to 3.1 fF over its row.
