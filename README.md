@@ -22,7 +22,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 | folder | content |
 |---|---|
-| proxel/ | kit access, row placement and routing, primitives, blocks, build, the structure check and the plate stack figures |
+| proxel/ | kit access, row placement and routing, primitives, blocks, build, the structure check, the phase check, the plate stack figures and the comparator's characterisation (gain at the strobe, supply split, offset budget, switched charge) |
 | cells/ | schematics written by `make` (committed) |
 | benches/ | ngspice decks that the sign-off runs |
 | design/ | sizes |
