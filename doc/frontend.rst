@@ -131,7 +131,7 @@ Buffer comparison
      -
      -
 
-The reference design found a 28% gain with the new buffer. Here it is 22% at tt, 32% at ss_hot and none at ff_cold. buffer6t lags the ridge finger in these loads: its PMOS pair's sources sit near VDD, so for a plate within about a threshold of VDD the pair barely conducts, and M6, whose N-well is on VDD, conducts weakly against its body effect. The shield switch also fights M6 in PRE. buffer5t's NMOS pair conducts with its inputs at VDD and follows both fingers. At the 12.5 ns period the rows were read at the fourth STROBE edge, 1.5 ns into the next PRE, where buffer6t had fallen further behind (530, 366 and 723 mV against 884, 831 and 928 mV, at commit a9ce5e2).
+The reference design found a 28% gain with the new buffer. Here it is 22% at tt, 32% at ss_hot and none at ff_cold. buffer6t lags the ridge finger in these loads: its PMOS pair's sources sit near VDD, so for a plate within about a threshold of VDD the pair barely conducts, and M6, whose N-well is on VDD, conducts weakly against its body effect. The shield switch also fights M6 in PRE. buffer5t's NMOS pair conducts with its inputs at VDD and follows both fingers. At the 12.5 ns period, where the fourth sampling instant came 50 ns after power-up instead of 87.5 ns, the same cells gave 530, 366 and 723 mV for buffer6t and 884, 831 and 928 mV for buffer5t (commit a9ce5e2). Which part of buffer6t's change comes from the longer settling of its bias and which from the longer hold between conversions was not measured.
 
 Front end on lumped loads).
 
