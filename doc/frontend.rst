@@ -133,112 +133,6 @@ Buffer comparison
 
 The reference design found a 28% gain with the new buffer. Here it is 22% at tt, 32% at ss_hot and none at ff_cold. buffer6t lags the ridge finger in these loads: its PMOS pair's sources sit near VDD, so for a plate within about a threshold of VDD the pair barely conducts, and M6, whose N-well is on VDD, conducts weakly against its body effect. The shield switch also fights M6 in PRE. buffer5t's NMOS pair conducts with its inputs at VDD and follows both fingers. At the 12.5 ns period, where the fourth sampling instant came 50 ns after power-up instead of 87.5 ns, the same cells gave 530, 366 and 723 mV for buffer6t and 884, 831 and 928 mV for buffer5t (commit a9ce5e2). Which part of buffer6t's change comes from the longer settling of its bias and which from the longer hold between conversions was not measured.
 
-Front end on lumped loads).
-
-Ports
-^^^^^
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 22 62
-
-   * - Port
-     - Cells
-     - Function
-   * - IN
-     - buffer5t, buffer6t
-     - Input, the plate
-   * - OUT
-     - buffer5t, buffer6t
-     - Output, the shield
-   * - VB
-     - buffer5t, current_mirror
-     - Tail gate bias; the diode side of current_mirror
-   * - VBP
-     - buffer6t
-     - PMOS tail gate bias
-   * - TAIL_SOURCE
-     - buffer5t, buffer6t
-     - Source of the tail, switched to GND (buffer5t) or VDD (buffer6t) during EVAL
-   * - OUT
-     - current_mirror
-     - Output current
-   * - VDD, GND
-     - all
-     - Supply and ground; GND is also the substrate
-
-Devices
-^^^^^^^
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 25 45
-
-   * - Device
-     - Size (W/L in um)
-     - Note
-   * - M1, M2
-     - 8/1, two fingers
-     - NMOS in buffer5t, PMOS in buffer6t
-   * - M3, M4
-     - 4/1
-     - PMOS in buffer5t, NMOS in buffer6t
-   * - M5
-     - 16/1, eight fingers
-     - Eight units of the current mirror
-   * - M6
-     - 4/1
-     - buffer6t only
-   * - Mirror unit
-     - 2/1
-     - Two diode and two output units
-
-Layout
-^^^^^^
-
-Each cell is drawn in rows by the same placer and router as the comparator (doc/comparator.rst). buffer5t has the tail in a row of its own below the pair and the mirror above. ``signoff run signoff/pixel.toml`` at commit a9ce5e2 passed DRC, LVS and pex on all three cells.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30
-
-   * - Cell
-     - Area (um2)
-   * - buffer5t
-     - 223.1
-   * - buffer6t
-     - 296.0
-   * - current_mirror
-     - 54.2
-
-Buffer comparison
------------------
-
-``benches/compare.sp`` puts both buffers on equal lumped pixel loads: finger 43 fF (ridge) or 0.1 fF (valley), Cp 5 fF plus the switches' own capacitance, Cps 22 fF, 80 fF from the shield to ground and Cs 12 fF. Each pixel has the plate, shield and NS switches and its buffer's gated tail. The bias comes from current_mirror with 10 uA into its diode side, and its output sets VBP in a PMOS diode of two tail units, so both tails carry 40 uA. VB and VBP each carry 1 pF for the column's bias line. The bench runs four conversions from power-up and prints the shield's ridge-valley difference at the fourth sampling instant (87.5 ns). The rows new_buffer_rv and old_buffer_rv print it and gate nothing.
-
-.. list-table:: Ridge-valley difference at the comparator input (mV), ``signoff run signoff/pixel.toml`` at commit a9ce5e2, extracted buffers
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - Buffer
-     - tt
-     - ss_hot
-     - ff_cold
-   * - buffer6t (old)
-     - 530
-     - 366
-     - 723
-   * - buffer5t (new)
-     - 884
-     - 831
-     - 928
-   * - Reference design, old to new (section II, 3.3 V typical, 0.35 um process)
-     - 430 to 550
-     -
-     -
-
-The reference design found a 28% gain with the new buffer. Here it is 67% at tt and 127% at ss_hot. In these loads buffer6t lags both fingers. At the fourth strobe at tt (schematic) its ridge shield is 130 mV and its valley shield 280 mV above the plate. The PMOS pair's sources sit near VDD, so for a plate within about a threshold of VDD the pair barely conducts, and M6, whose N-well is on VDD, conducts weakly against its body effect. The shield switch also fights M6 in PRE, and the shield ends PRE 13 to 30 mV below VDD. buffer5t's NMOS pair conducts with its inputs at VDD and follows both fingers.
-
 Front end on lumped loads
 -------------------------
 
