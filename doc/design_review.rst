@@ -61,7 +61,7 @@ Each row is a failing case found against the architecture, with its severity, th
      - A sign-off of 20 minutes on 8 cores would take up to 80 minutes on 2. The specification implies 123 frontend, 360 offset, 18 resolve, 3 noise and 3 compare runs plus the fault runs.
      - medium
      - The budget is stated per run (frontend 5 s, offset 2 s) and for CI as a whole (30 minutes on 8 cores, 60 on 2).
-     - The CI duration is printed by each stage of .ci/run and recorded in the closing note of each landing. An offset run on the extracted comparator takes about 4 s (eleven bisection steps of 6 ns), twice the 2 s per run stated in the architecture, and the sign-off's benches took 3.3 minutes on 8 cores; the 60 minutes on 2 cores are held, the per-run figure is not. .ci/run on a clean clone, limited to two cores of an 8-core machine with taskset, took 14.6 minutes on 2026-12-22, 13.8 of them in the sign-off. With the supply bench added (nine more runs), .ci/run at the commit that redesigned the comparator took 12.5 minutes on two cores, 11.2 of them in the sign-off. With the compact comparator, .ci/run at the commit that adds its layout took 14.4 minutes on two cores, 13.2 of them in the sign-off.
+     - The CI duration is printed by each stage of .ci/run and recorded in the closing note of each landing. An offset run on the extracted comparator takes about 4 s (eleven bisection steps of 6 ns), twice the 2 s per run stated in the architecture, and the sign-off's benches took 3.3 minutes on 8 cores; the 60 minutes on 2 cores are held, the per-run figure is not. .ci/run on a clean clone, limited to two cores of an 8-core machine with taskset, took 14.6 minutes on 2026-12-22, 13.8 of them in the sign-off. With the supply bench added (nine more runs), .ci/run at the commit that redesigned the comparator took 12.5 minutes on two cores, 11.2 of them in the sign-off. With the compact comparator, .ci/run at the commit that adds its layout took 14.4 minutes on two cores, 13.2 of them in the sign-off. At the 25 ns period, whose offset runs simulate 25 ns a trial instead of 15.75 ns, .ci/run on a clean clone of commit a051203 took 33.3 minutes on two cores, 26.6 of them in the sign-off.
    * - 11
      - Two pixels abutted on a continuous Via1 to Via4 fence, with Metal1 to Metal4 kept under the plate, leave no path for the nine nets that cross the boundary (VDD, VB, VREF, PRE_N, RST, SHARE, SHARE_N, STROBE, OUT). Only the top metals pass over the fence, and TopMetal1 is nearly taken by the shield. The single pixel passes every check because its ports are labels inside the fence, so the fault shows only in the tile.
      - high
