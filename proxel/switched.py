@@ -64,6 +64,7 @@ def capacitances(text, nets=SWINGS, cell='comparator'):
     """Wiring and device capacitance on each of nets, in farads, from the subcircuit's elements."""
     wiring = dict.fromkeys(nets, 0.0)
     devices = dict.fromkeys(nets, 0.0)
+    seen = set()
     for line in subcircuit(text, cell):
         words = line.split()
         if not words or words[0].startswith('*'):
@@ -77,6 +78,7 @@ def capacitances(text, nets=SWINGS, cell='comparator'):
             for net in words[1:3]:
                 if net.lower() in wiring:
                     wiring[net.lower()] += value(words[3])
+                    seen.add(net.lower())
             continue
         if not name.startswith('X'):
             raise SwitchedError(f'{cell}: cannot read {line.strip()!r}')
@@ -89,6 +91,7 @@ def capacitances(text, nets=SWINGS, cell='comparator'):
         if kind not in MODELS:
             raise SwitchedError(f'{cell}: no capacitance for the device {line.strip()!r}')
         drain, gate_net, source = (net.lower() for net in words[1:4])
+        seen.update({drain, gate_net, source} & set(nets))
         size = {key: value(word) for key, word in (item.split('=', 1) for item in words[model_at + 1:])
                 if key in ('w', 'l', 'ad', 'as', 'pd', 'ps')}
         for key in ('w', 'l'):
@@ -103,6 +106,9 @@ def capacitances(text, nets=SWINGS, cell='comparator'):
         for net, area, perimeter in ((drain, 'ad', 'pd'), (source, 'as', 'ps')):
             if net in devices:
                 devices[net] += junction(model, size.get(area, 0.34e-6 * width), size.get(perimeter, 2 * (0.34e-6 + width)))
+    absent = [net for net in nets if net not in seen]
+    if absent:
+        raise SwitchedError(f'{cell}: no element reaches the switching nets {", ".join(absent)}')
     return wiring, devices
 
 

@@ -24,20 +24,20 @@ def test_junction_of_one_nmos():
 
 
 def test_wiring_alone_gives_c_v_f():
-    rows, total = switched.hand_sum(cell('Cw1 GND q1 10f'), 3.3)
+    rows, total = switched.hand_sum(cell('Cw1 GND q1 10f'), 3.3, swings={'q1': 0.5})
     # 10 fF swung to 3.3 V in every other period at 40 MHz
     assert total == pytest.approx(0.66, rel=1e-6)
     assert dict((row[0], row[1]) for row in rows)['q1'] == pytest.approx(10.0)
 
 
 def test_coupling_between_switching_nets_counts_on_both():
-    wiring, _ = switched.capacitances(cell('Cw1 p1 p2 2f'))
+    wiring, _ = switched.capacitances(cell('Cw1 p1 p2 2f'), {'p1': 1, 'p2': 1})
     assert wiring['p1'] == pytest.approx(2e-15) and wiring['p2'] == pytest.approx(2e-15)
 
 
 def test_device_terminals_land_on_their_nets():
     _, devices = switched.capacitances(cell('X1 sd_a zn_a GND GND sg13_hv_nmos ad=0.34p as=0.34p pd=2.68u ps=2.68u '
-                                            'w=1u l=0.5u'))
+                                            'w=1u l=0.5u'), {'sd_a': 1, 'zn_a': 1})
     assert devices['sd_a'] == pytest.approx(3.577e-16, rel=1e-3)
     assert devices['zn_a'] == pytest.approx(2.919e-15, rel=1e-3)
 
@@ -63,7 +63,12 @@ def test_drivers_agree_with_the_supply_split(tmp_path):
 ])
 def test_garbled_netlist_fails(text, message):
     with pytest.raises(switched.SwitchedError, match=message):
-        switched.hand_sum(text, 3.3)
+        switched.hand_sum(text, 3.3, swings={'q1': 0.5, 'q2': 0.5})
+
+
+def test_switching_net_that_no_element_reaches_fails():
+    with pytest.raises(switched.SwitchedError, match='no element reaches the switching nets q2'):
+        switched.hand_sum(cell('Cw1 GND q1 10f'), 3.3, swings={'q1': 0.5, 'q2': 0.5})
 
 
 def test_missing_netlist_fails(tmp_path):
