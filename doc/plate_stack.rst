@@ -108,6 +108,39 @@ The shield's figure is 1.15 times the hand calculation. Cps is 0.71 times it, ou
 
 The plate's capacitance to ground is set by edges, not by area. Through the shield's slits the area term is 1.77 fF, and the extracted 9.37 fF is its own ``miss:`` row. Extractions of design copies of the shell (``signoff extract``) give 7.76 fF with the shield's slits left out, 6.89 fF with the plate's via column left out as well, and 7.20 fF and 5.51 fF for plates of 36 um and 34 um over the 40 um shield, so about 7 fF is field from the plate's edges that does not end on the shield. This is part of Cp, and Cs is to be chosen with the pixel's extracted Cp.
 
+The area terms are compared on their own, since the totals carry edge terms that the hand calculation models poorly. ``python -m proxel.plate_stack --area-terms`` draws test structures in a temporary folder: square plates of 10, 20 and 40 um, TopMetal2 over TopMetal1 and TopMetal1 over Metal5 with the lower plate 10 um wider on every side, and TopMetal2 over Metal5 through a hole of that size in a TopMetal1 shield. It extracts them with ``magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc``, in the steps that signoff's extraction uses, and fits C = a * area + p * perimeter to each pair. Magic's area term for the shell is a times the overlap after slits of the built ``pixel_shell``, and ``tests/test_plate_stack.py`` holds it within 25% of the hand area term. The edge part is the extracted figure of ``benches/plate_stack.sp`` less Magic's area term.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 14 16 14 16
+
+   * - Figure
+     - Pair
+     - Magic's a (aF/um2)
+     - Magic's area term (fF)
+     - Hand area term (fF)
+     - Edge part (fF)
+   * - Cps, PLATE to SHIELD
+     - TopMetal2 over TopMetal1
+     - 12.965
+     - 11.76
+     - 11.76
+     - 8.04
+   * - SHIELD to GND
+     - TopMetal1 over Metal5
+     - 42.708
+     - 40.84
+     - 40.84
+     - 22.90
+   * - PLATE to GND
+     - TopMetal2 over Metal5, through the shield
+     - 6.425
+     - 1.77
+     - 1.77
+     - 7.61
+
+The fitted coefficients are the overlap values of the kit's Magic extraction rules, which the layer stack reproduces, so the area terms agree to within 0.01% and all three comparisons pass. Through the hole Magic adds no edge term (p is zero), so the plate's 7.61 fF to ground comes from edges that the structures do not have. The edge part of Cps is half of the hand edge term of 16.15 fF, and that of the shield is 1.6 times its 14.35 fF.
+
 Finger
 ------
 
