@@ -30,8 +30,8 @@ SHIELDED = [("GA1", "GB1"), ("DA1", "DB1"), ("GA2", "GB2"), ("DA2", "DB2"), ("P2
 BALANCED = ["SHARE", "SHARE_N"]
 
 # supply groups, by the nets on a device's channel terminals (never its gate)
-STAGE1_NETS = {"DA1", "DB1", "T1"}
-STAGE2_NETS = {"DA2", "DB2", "T2"}
+STAGE1_NETS = {"DA1", "DB1", "T1", "T1S"}
+STAGE2_NETS = {"DA2", "DB2", "T2", "T2S"}
 LATCH_NETS = {"P1", "P2", "Q1", "Q2", "LS"}
 DRIVER_NETS = {"SD_A", "SD_B", "SDN_A", "SDN_B", "Z_A", "Z_B", "ZN_A", "ZN_B"}
 SUPPLY_GROUPS = ("stage1", "stage2", "latch", "output", "drivers")
@@ -120,8 +120,16 @@ def devices(sizes):
     # each pair in one row, stage 1 below stage 2, so that in the channel between them every stage-1 track
     # lies below every stage-2 track and no two stubs cross
     pair1, pair2 = pair_units(1, one), pair_units(2, two)
-    tails1 = [n(f"MT1{k}", "T1", "VB", "GND", one["tail_w"] / 2, one["tail_l"]) for k in "ab"]
-    tails2 = [n(f"MT2{k}", "T2", "VB", "GND", two["tail_w"] / 2, two["tail_l"]) for k in "ab"]
+    tails1 = [n(f"MT1{k}", "T1", "VB", "T1S", one["tail_w"] / 2, one["tail_l"]) for k in "ab"]
+    tails2 = [n(f"MT2{k}", "T2", "VB", "T2S", two["tail_w"] / 2, two["tail_l"]) for k in "ab"]
+
+    # both tails stop once the latch has decided and start again when STROBE falls, which resets Q1 and Q2:
+    # EN is the NOR of the latch's inverted outputs S1 and R1, high while neither has switched
+    gates = {index: n(f"MG{index}", f"T{index}S", "EN", "GND", sw["tail_n_w"], sw["n_l"]) for index in (1, 2)}
+    enable = {"R1": n("NER", "EN", "R1", "GND", sr["gate_n_w"], sr["n_l"]),
+              "S1": n("NES", "EN", "S1", "GND", sr["gate_n_w"], sr["n_l"])}
+    enable_p = {"R1": p("PER", "EN", "R1", "EP", sr["gate_p_w"], sr["p_l"]),
+                "S1": p("PES", "EP", "S1", "VDD", sr["gate_p_w"], sr["p_l"])}
     dummy = {index: [lay.dummy(f"M{index}D{k}", "nmos", "GND", stage["pair_w"] / stage["pair_units"], stage["pair_l"])
                      for k in (1, 2)] for index, stage in ((1, one), (2, two))}
     loads = {index: stage_loads(index, sizes[f"stage{index}"]) for index in (1, 2)}
@@ -154,13 +162,13 @@ def devices(sizes):
     pa = p("PA", "PR", "R1", "VDD", sr["p_w"], sr["p_l"])
 
     def side_row(side, kind):
-        """A side's drivers of one kind (0 NMOS, 1 PMOS): SD and SDN next to the switches, Z and ZN inside."""
+        """A side's drivers of one kind (0 NMOS, 1 PMOS), outward from the switches."""
         dz, dy, ds, dt = (drivers[side][2 * k + kind] for k in range(4))
-        return [ds, dt, dy, dz]
+        return [ds, dy, dt, dz]
 
-    # dummies at the ends of the pair rows widen the cell, so that the noisy trunks of the latch find columns a
-    # quiet pitch away from the sensitive ones
-    edge = [lay.dummy(f"ME{k}", "nmos", "GND", 1.0, 0.5) for k in range(4)]
+    # the tail switches stand at the left ends of the pair rows, nearest EN's trunk; dummies of their size stand
+    # opposite them, so that each pair stays centred on the centre line
+    edge = [lay.dummy(f"ME{k}", "nmos", "GND", sw["tail_n_w"], sw["n_l"]) for k in range(2)]
     # dummies beside stage 1's auto-zero switches keep SHARE_N's stubs to their gates clear of the tracks of DA1 and
     # DB1, which take two levels where the cross-coupled loads' gates make them overlap: a stub that ends beside
     # one level and not the other couples unequally into them
@@ -169,17 +177,17 @@ def devices(sizes):
     ntap = [lay.tap(f"TP{k}", "ntap", "VDD") for k in range(10)]
     rows = [
         # switches and their drivers, the channels facing each other with INP, INN, TA and TB between them
-        [ptap[0], sa1[0], sa2[0], *side_row("A", 0), *side_row("B", 0)[::-1], sb2[0], sb1[0], ptap[1]],
-        [ntap[0], sa1[1], sa2[1], *side_row("A", 1), *side_row("B", 1)[::-1], sb2[1], sb1[1], ntap[1]],
+        [ptap[0], *side_row("A", 0)[::-1], sa1[0], sa2[0], sb2[0], sb1[0], *side_row("B", 0), ptap[1]],
+        [ntap[0], *side_row("A", 1)[::-1], sa1[1], sa2[1], sb2[1], sb1[1], *side_row("B", 1), ntap[1]],
         # each stage in two neighbouring rows, so that its nets reach no further: the loads and auto-zero switches
         # of stage 1 over its pair, with DA1 and GA1 in the channel between them and a dummy and a tap between the
         # switches and the loads; stage 2 mirrored above it, the two pairs' gates in the channel between them
         [ntap[6], zero1a, spacer[0], ntap[8], *loads[1], ntap[9], spacer[1], zero1b, ntap[7]],
-        [ptap[4], edge[0], tails1[0], dummy[1][0], *pair1, dummy[1][1], tails1[1], edge[1], ptap[5]],
-        [ptap[6], edge[2], tails2[0], dummy[2][0], *pair2, dummy[2][1], tails2[1], edge[3], ptap[7]],
+        [ptap[4], gates[1], tails1[0], dummy[1][0], *pair1, dummy[1][1], tails1[1], edge[0], ptap[5]],
+        [ptap[6], gates[2], tails2[0], dummy[2][0], *pair2, dummy[2][1], tails2[1], edge[1], ptap[7]],
         [ntap[2], zero2a, *loads[2], zero2b, ntap[3]],
-        [ptap[8], na, nb, in2, ln2, li2, *lt, li1, ln1, in1, nd, nc, ptap[9]],
-        [ntap[4], pa, pb, ip2, lp2, lr2, lr4, lr3, lr1, lp1, ip1, pd, pc, ntap[5]],
+        [ptap[8], enable["R1"], na, nb, in2, ln2, li2, *lt, li1, ln1, in1, nd, nc, enable["S1"], ptap[9]],
+        [ntap[4], enable_p["R1"], pa, pb, ip2, lp2, lr2, lr4, lr3, lr1, lp1, ip1, pd, pc, enable_p["S1"], ntap[5]],
     ]
     return rows, capacitors(sizes["caps"])
 
