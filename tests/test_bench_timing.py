@@ -11,7 +11,7 @@ FIGURES = ['margin_zero_ps', 'margin_strobe_ps']
 RUN = 'tran 5p $&t_stop'
 WAVE = 'wrdata wave.txt v(share_n) v(x1.sd_a) v(x1.sdn_a) v(x1.ta) v(inn) v(vdd)'
 INSTANCE = 'X1 inp inn vb share share_n strobe out vdd 0 comparator'
-SD_DRIVER = ('XDSAN SD_A ZN_A GND GND ', 'XDSAP SD_A ZN_A VDD VDD ')
+SD_DRIVER = ('XDSAN SD_A SHARE_N GND GND ', 'XDSAP SD_A SHARE_N VDD VDD ')
 EARLY_PLATE = ['* deliberate test bug, not a cell: SD_A follows SHARE with no delay, so that the bottom plate',
                '* moves before SHARE_N has turned the auto-zero switches off']
 
@@ -66,7 +66,7 @@ def early_plate(folder):
     """The schematic with an ideal SD_A driver in place of its inverter."""
     lines = SCHEMATIC.read_text().splitlines()
     kept = [line for line in lines if not line.startswith(SD_DRIVER)]
-    assert len(kept) == len(lines) - 2, f'{SCHEMATIC} no longer drives SD_A from ZN_A'
+    assert len(kept) == len(lines) - 2, f'{SCHEMATIC} no longer drives SD_A from SHARE_N'
     index = next(k for k, line in enumerate(kept) if line.startswith('.subckt comparator '))
     kept.insert(index + 1, 'ESD_A SD_A GND SHARE GND 1')
     path = folder / 'early_plate.spice'

@@ -15,6 +15,7 @@ AVERAGE = '  meas tran iavg avg i(vdd) from=$&from to=$&t_end'
 BIAS = ['Ibias vbias vb 5u', 'XMB vb vb 0 0 sg13_hv_nmos w=2u l=1u']
 TAIL_NODES = {'stage1': 'T1', 'stage2': 'T2'}
 SIGN_SOURCES = ('Vhalfp inp shield', 'Vhalfn cm inn')
+CONVERSIONS = 5
 
 
 def tails():
@@ -30,22 +31,48 @@ def tails():
     return found
 
 
+def on_window(period):
+    """The second half of the last EVAL, where the auto-zero loops have settled and the tails conduct."""
+    times = phases()
+    start = (CONVERSIONS - 1) * period
+    return start + (times['t_eval'] + times['t_sample']) / 2, start + times['t_sample']
+
+
+def on_averages(period):
+    """Each stage's tail current and tail node over the on window, for the split deck.
+
+    The tail devices' own drain current is taken, because the loads also carry the shield's displacement current
+    through CA and the auto-zero switches while INP moves.
+    """
+    low, high = on_window(period)
+    window = f'from={low:.4e} to={high:.4e}'
+    lines, expect = [], []
+    for stage, devices in tails().items():
+        lines += [f'  meas tran on_{name} avg @n.x1.{name}.nsg13_hv_nmos[ids] {window}' for name, _, _ in devices]
+        lines.append(f'  let on_{stage}_ua = 1e6 * (' + ' + '.join(f'on_{name}' for name, _, _ in devices) + ')')
+        expect.append(f'on_{stage}_ua')
+    lines += [f'  meas tran node_{node} avg v(x1.{node}) {window}' for node in TAIL_NODES.values()]
+    lines.append('  print ' + ' '.join(expect))
+    return '\n'.join(lines), expect + [f'node_{node}' for node in TAIL_NODES.values()]
+
+
 @pytest.fixture(scope='module')
 def split(tmp_path_factory):
-    """The split run, with each tail device's average drain current beside the groups."""
+    """The split run, with each tail device's average drain current and each stage's on current beside the groups."""
     require_tools()
     folder = tmp_path_factory.mktemp('split')
     netlist = folder / 'split.spice'
     netlist.write_text(characterise.split_supply(SCHEMATIC.read_text()))
     names = [name for devices in tails().values() for name, _, _ in devices]
     text = characterise.split_deck(DECK.read_text())
+    assert f'.csparam conversions={CONVERSIONS}' in text, f'{DECK} no longer runs {CONVERSIONS} conversions'
     text = text.replace('.control', '.save all ' + ' '.join(f'@n.x1.{name}.nsg13_hv_nmos[ids]' for name in names)
                         + '\n\n.control', 1)
     averages = [f'  meas tran tail_{name} avg @n.x1.{name}.nsg13_hv_nmos[ids] from=$&from to=$&t_end'
                 for name in names]
-    averages += [f'  meas tran node_{node} avg v(x1.{node}) from=$&from to=$&t_end' for node in TAIL_NODES.values()]
-    text = after_each(text, AVERAGE, '\n'.join(averages))
-    expect = [f'tail_{name}' for name in names] + [f'node_{node}' for node in TAIL_NODES.values()]
+    on, expect = on_averages(phases()['t_period'])
+    text = after_each(text, AVERAGE, '\n'.join(averages + [on]))
+    expect += [f'tail_{name}' for name in names]
     return spice.run(text, 'tt', POINT, [netlist], workdir=folder, expect=characterise.SPLIT_FIGURES + tuple(expect))
 
 
@@ -62,13 +89,20 @@ def test_stage_group_is_its_tail(split, stage):
 
 
 def mirrored(folder, stage, drain):
-    """DC current of a stage's tail devices on the pixel's bias unit, with their drains held at drain."""
+    """DC current of a stage's tail devices on the pixel's bias unit, with their drains held at drain.
+
+    A tail whose source is no ground keeps the switch between that source and ground, turned on.
+    """
     names = {name for name, _, _ in tails()[stage]}
-    devices = [line.split() for line in SCHEMATIC.read_text().splitlines()
-               if line.split()[:1] and line.split()[0].lower() in names]
+    lines = [line.split() for line in SCHEMATIC.read_text().splitlines() if line.split()[:1]]
+    devices = [words for words in lines if words[0].lower() in names]
+    sources = {words[3] for words in devices} - {'GND'}
+    switches = [words for words in lines if words[0].upper().startswith('X') and words[0].lower() not in names
+                and {words[1], words[3]} & sources]
     lines = ['tail current of one stage at its own drain voltage', 'Vbias vbias 0 {vdd}', *BIAS,
-             f'Vtail tail 0 {drain}']
-    lines += [' '.join([words[0], 'tail', 'vb', '0', '0', *words[5:]]) for words in devices]
+             f'Vtail tail 0 {drain}', 'Von on 0 {vdd}']
+    lines += [' '.join([words[0], 'tail', 'vb', 'source' if sources else '0', '0', *words[5:]]) for words in devices]
+    lines += [' '.join([words[0], 'source', 'on', '0', '0', *words[5:]]) for words in switches]
     lines += ['.control', 'op', 'let mirrored_ua = -1e6 * i(vtail)', 'print mirrored_ua', '.endc', '.end']
     return spice.run('\n'.join(lines) + '\n', 'tt', {}, [], workdir=folder, expect=['mirrored_ua'])['mirrored_ua']
 
@@ -80,10 +114,15 @@ def test_bench_biases_as_the_pixel():
 
 @pytest.mark.parametrize('stage', ['stage1', 'stage2'])
 def test_stage_draws_its_mirrored_tail_current(split, tmp_path, stage):
-    # the hv NMOS carries more current per um at 0.8 and 1.6 um than the 2 um bias unit, and the tail sits at
+    # the hv NMOS carries more current per um at 0.6 and 1.2 um than the 2 um bias unit, and the tail sits at
     # about twice the diode's drain voltage, so the mirror is simulated rather than taken from the width ratio
     expected = mirrored(tmp_path, stage, split[f'node_{TAIL_NODES[stage].lower()}'])
-    assert split[f'split_{stage}_ua'] == pytest.approx(expected, rel=0.01)
+    assert split[f'on_{stage}_ua'] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize('stage', ['stage1', 'stage2'])
+def test_stage_stops_between_decision_and_eval(split, stage):
+    assert split[f'split_{stage}_ua'] < 0.8 * split[f'on_{stage}_ua']
 
 
 def half_rate(folder):
@@ -99,14 +138,22 @@ def half_rate(folder):
 
 
 def test_switched_groups_halve_at_half_the_rate(split, tmp_path):
-    # the tails draw the same at 20 MHz; the latch, the output and the drivers draw their charge once a period
+    # the latch, the output and the drivers draw their charge once a period; the tails stop for the same time in
+    # every period, from the decision to the end of the strobe, so what they do not draw halves at 20 MHz
     require_tools()
     netlist = tmp_path / 'split.spice'
     netlist.write_text(characterise.split_supply(SCHEMATIC.read_text()))
-    half = spice.run(half_rate(tmp_path), 'tt', POINT, [netlist], workdir=tmp_path / 'run',
-                     expect=characterise.SPLIT_FIGURES)
+    names = [name for devices in tails().values() for name, _, _ in devices]
+    on, expect = on_averages(2 * phases()['t_period'])
+    text = half_rate(tmp_path).replace('.control', '.save all ' + ' '.join(
+        f'@n.x1.{name}.nsg13_hv_nmos[ids]' for name in names) + '\n\n.control', 1)
+    text = after_each(text, AVERAGE, on)
+    half = spice.run(text, 'tt', POINT, [netlist], workdir=tmp_path / 'run',
+                     expect=characterise.SPLIT_FIGURES + tuple(expect))
     for group in ('stage1', 'stage2'):
-        assert half[f'split_{group}_ua'] == pytest.approx(split[f'split_{group}_ua'], rel=0.02), group
+        assert half[f'on_{group}_ua'] == pytest.approx(split[f'on_{group}_ua'], rel=0.02), group
+        stopped = split[f'on_{group}_ua'] - split[f'split_{group}_ua']
+        assert half[f'on_{group}_ua'] - half[f'split_{group}_ua'] == pytest.approx(stopped / 2, rel=0.1), group
     for group in ('latch', 'output', 'drivers'):
         assert half[f'split_{group}_ua'] == pytest.approx(split[f'split_{group}_ua'] / 2, rel=0.05), group
 
@@ -180,8 +227,9 @@ def test_split_puts_each_group_behind_its_source():
     assert re.search(r'^XPX2B DB2 DA2 VDD_stage2 VDD_stage2 sg13_hv_pmos', text, re.M)
     assert re.search(r'^XLR1 Q1 STROBE VDD_latch VDD_latch ', text, re.M)
     assert re.search(r'^XIP1 S1 Q1 VDD_output VDD_output ', text, re.M)
-    assert re.search(r'^XDSAP SD_A ZN_A VDD_drivers VDD_drivers ', text, re.M)
-    assert re.search(r'^XDZBP Z_B SHARE_N VDD_drivers VDD_drivers ', text, re.M)
+    assert re.search(r'^XDSAP SD_A SHARE_N VDD_drivers VDD_drivers ', text, re.M)
+    assert re.search(r'^XDTBP SDN_B SHARE VDD_drivers VDD_drivers ', text, re.M)
+    assert re.search(r'^XPES EP S1 VDD_output VDD_output ', text, re.M)
     for name in characterise.SUPPLY_GROUPS:
         assert f'Vsplit_{name} VDD VDD_{name} 0' in text
 
@@ -189,14 +237,17 @@ def test_split_puts_each_group_behind_its_source():
 @pytest.mark.parametrize('nets, group', [
     (['DA1', 'VDD'], 'stage1'),
     (['VDD', 't1'], 'stage1'),
+    (['T1S', 'GND'], 'stage1'),
+    (['GND', 't2s'], 'stage2'),
     (['DB2', 'VDD'], 'stage2'),
     (['VDD', 'T2'], 'stage2'),
     (['q1', 'VDD'], 'latch'),
     (['VDD', 'P2'], 'latch'),
     (['SD_A', 'VDD'], 'drivers'),
-    (['VDD', 'zn_b'], 'drivers'),
+    (['VDD', 'sdn_b'], 'drivers'),
     (['S1', 'VDD'], 'output'),
     (['OUT', 'x1'], 'output'),
+    (['EN', 'EP'], 'output'),
 ])
 def test_group_follows_the_channel_nets(nets, group):
     assert comparator.supply_group(nets) == group

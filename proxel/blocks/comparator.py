@@ -14,13 +14,15 @@ SIDES = {
 
 # the preamplifier inputs float from the sampling instant to the strobe; a fF from a rail-to-rail node is millivolts
 SENSITIVE = ["GA1", "GB1", "GA2", "GB2", "DA1", "DB1", "DA2", "DB2"]
-NOISY = ["SHARE", "SHARE_N", "SD_A", "SD_B", "SDN_A", "SDN_B", "Z_A", "Z_B", "ZN_A", "ZN_B", "STROBE", "LS", "P1", "P2", "Q1", "Q2", "S1", "R1",
+NOISY = ["SHARE", "SHARE_N", "SD_A", "SD_B", "SDN_A", "SDN_B", "STROBE", "LS", "P1", "P2", "Q1", "Q2", "S1", "R1",
          "OUT", "OUTB", "PS", "PR", "INP", "TA"]
+# EN and EP, the tails' enable and its NOR's inner node, are not noisy: they move only once the latch has decided
+# and as EVAL begins, when no preamplifier node floats, and a quiet pitch from every sensitive trunk leaves EN none
 
 # mirrored trunks; a net paired with itself runs on the centre line, as SHARE_N must, whose edge at the sampling
 # instant reaches both stages' auto-zero switches and has to couple alike into both sides
 PAIRS = [("GND", "VDD"), ("GA1", "GB1"), ("DA1", "DB1"), ("GA2", "GB2"), ("DA2", "DB2"), ("TA", "TB"),
-         ("SD_A", "SD_B"), ("SDN_A", "SDN_B"), ("Z_A", "Z_B"), ("ZN_A", "ZN_B"), ("P2", "P1"), ("Q2", "Q1"),
+         ("SD_A", "SD_B"), ("SDN_A", "SDN_B"), ("P2", "P1"), ("Q2", "Q1"),
          ("R1", "S1"), ("OUT", "OUTB"),         ("PR", "PS"), ("STROBE", "STROBE"), ("SHARE_N", "SHARE_N")]
 
 # guard tracks on both outer sides where a pair takes two levels, so that both nets see the same neighbours
@@ -33,7 +35,7 @@ BALANCED = ["SHARE", "SHARE_N"]
 STAGE1_NETS = {"DA1", "DB1", "T1", "T1S"}
 STAGE2_NETS = {"DA2", "DB2", "T2", "T2S"}
 LATCH_NETS = {"P1", "P2", "Q1", "Q2", "LS"}
-DRIVER_NETS = {"SD_A", "SD_B", "SDN_A", "SDN_B", "Z_A", "Z_B", "ZN_A", "ZN_B"}
+DRIVER_NETS = {"SD_A", "SD_B", "SDN_A", "SDN_B"}
 SUPPLY_GROUPS = ("stage1", "stage2", "latch", "output", "drivers")
 
 
@@ -91,19 +93,15 @@ def devices(sizes):
     one, two = sizes["stage1"], sizes["stage2"]
 
     # each side has its own drivers, so that the nets that switch just after the sampling instant are mirror
-    # images carrying the same edge on both sides. SD and SDN, two inverters after SHARE and SHARE_N, move
-    # the bottom plates once SHARE_N has opened the auto-zero switches
+    # images carrying the same edge on both sides. SD and SDN are one inverter after SHARE_N and SHARE; the
+    # inverters' long channels hold the bottom plates until SHARE_N has opened the auto-zero switches
     drivers = {}
     for side in "AB":
-        z, zn, sd, sdn = f"Z_{side}", f"ZN_{side}", f"SD_{side}", f"SDN_{side}"
-        drivers[side] = [n(f"DZ{side}N", z, "SHARE_N", "GND", delay["first_n_w"], sw["n_l"]),
-                         p(f"DZ{side}P", z, "SHARE_N", "VDD", delay["first_p_w"], sw["p_l"]),
-                         n(f"DY{side}N", zn, "SHARE", "GND", delay["first_n_w"], sw["n_l"]),
-                         p(f"DY{side}P", zn, "SHARE", "VDD", delay["first_p_w"], sw["p_l"]),
-                         n(f"DS{side}N", sd, zn, "GND", delay["n_w"], sw["n_l"]),
-                         p(f"DS{side}P", sd, zn, "VDD", delay["p_w"], sw["p_l"]),
-                         n(f"DT{side}N", sdn, z, "GND", delay["n_w"], sw["n_l"]),
-                         p(f"DT{side}P", sdn, z, "VDD", delay["p_w"], sw["p_l"])]
+        sd, sdn = f"SD_{side}", f"SDN_{side}"
+        drivers[side] = [n(f"DS{side}N", sd, "SHARE_N", "GND", delay["n_w"], delay["l"]),
+                         p(f"DS{side}P", sd, "SHARE_N", "VDD", delay["p_w"], delay["l"]),
+                         n(f"DT{side}N", sdn, "SHARE", "GND", delay["n_w"], delay["l"]),
+                         p(f"DT{side}P", sdn, "SHARE", "VDD", delay["p_w"], delay["l"])]
 
     # bottom-plate switches: CA's pair toggles between INP and INN, CB's pair between INN and INN, so that
     # both plates see the same switch charge
@@ -163,8 +161,8 @@ def devices(sizes):
 
     def side_row(side, kind):
         """A side's drivers of one kind (0 NMOS, 1 PMOS), outward from the switches."""
-        dz, dy, ds, dt = (drivers[side][2 * k + kind] for k in range(4))
-        return [ds, dy, dt, dz]
+        ds, dt = (drivers[side][2 * k + kind] for k in range(2))
+        return [ds, dt]
 
     # the tail switches stand at the left ends of the pair rows, nearest EN's trunk; dummies of their size stand
     # opposite them, so that each pair stays centred on the centre line
