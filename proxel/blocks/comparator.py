@@ -123,11 +123,11 @@ def devices(sizes):
 
     # both tails stop once the latch has decided and start again when STROBE falls, which resets Q1 and Q2:
     # EN is the NOR of the latch's inverted outputs S1 and R1, high while neither has switched
-    gates = {index: n(f"MG{index}", f"T{index}S", "EN", "GND", sw["tail_n_w"], sw["n_l"]) for index in (1, 2)}
-    enable = {"R1": n("NER", "EN", "R1", "GND", sr["gate_n_w"], sr["n_l"]),
-              "S1": n("NES", "EN", "S1", "GND", sr["gate_n_w"], sr["n_l"])}
-    enable_p = {"R1": p("PER", "EN", "R1", "EP", sr["gate_p_w"], sr["p_l"]),
-                "S1": p("PES", "EP", "S1", "VDD", sr["gate_p_w"], sr["p_l"])}
+    gates = {index: n(f"MG{index}", f"T{index}S", "EN", "GND", sw["tail_w"], sw["n_l"]) for index in (1, 2)}
+    enable = {"R1": n("NER", "EN", "R1", "GND", sr["enable_n_w"], sr["n_l"]),
+              "S1": n("NES", "EN", "S1", "GND", sr["enable_n_w"], sr["n_l"])}
+    enable_p = {"R1": p("PER", "EN", "R1", "EP", sr["enable_p_w"], sr["p_l"]),
+                "S1": p("PES", "EP", "S1", "VDD", sr["enable_p_w"], sr["p_l"])}
     dummy = {index: [lay.dummy(f"M{index}D{k}", "nmos", "GND", stage["pair_w"] / stage["pair_units"], stage["pair_l"])
                      for k in (1, 2)] for index, stage in ((1, one), (2, two))}
     loads = {index: stage_loads(index, sizes[f"stage{index}"]) for index in (1, 2)}
@@ -166,7 +166,7 @@ def devices(sizes):
 
     # the tail switches stand at the left ends of the pair rows, nearest EN's trunk; dummies of their size stand
     # opposite them, so that each pair stays centred on the centre line
-    edge = [lay.dummy(f"ME{k}", "nmos", "GND", sw["tail_n_w"], sw["n_l"]) for k in range(2)]
+    edge = [lay.dummy(f"ME{k}", "nmos", "GND", sw["tail_w"], sw["n_l"]) for k in range(2)]
     # dummies beside stage 1's auto-zero switches keep SHARE_N's stubs to their gates clear of the tracks of DA1 and
     # DB1, which take two levels where the cross-coupled loads' gates make them overlap: a stub that ends beside
     # one level and not the other couples unequally into them
