@@ -28,12 +28,12 @@ CAPACITORS = ('cap_cmim',)
 RESOLUTION_MV = 0.04
 
 PARTS = (
-    ('first stage', r'(M1|MT1|PD1|PX1)\w*'),
-    ('second stage', r'(M2|MT2|PD2|PX2)\w*'),
+    ('first stage', r'(M1|MT1|MG1|PD1|PX1)\w*'),
+    ('second stage', r'(M2|MT2|MG2|PD2|PX2)\w*'),
     ('auto-zero switches', r'AZ\w*'),
     ('bottom-plate switches', r'(SA|SB|DZ|DY|DS|DT)\w*'),
     ('latch', r'(LI|LN|LP|LR|LT)\w*'),
-    ('inverters and NOR latch', r'(IN|IP)\w*|[NP][A-D]'),
+    ('inverters, NOR latch and tail enable', r'(IN|IP)\w*|[NP][A-D]|[NP]E[RS]'),
 )
 SCALE = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3, '': 1.0}
 NUMBER = re.compile(r'([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk]?)', re.I)
@@ -366,8 +366,11 @@ def _run_all(jobs, corner, vcm, bench):
                 results[label] = future.result()
             except spice.SpiceError as error:
                 failures.append(f'{label}: no {FIGURE} in {folder}\n{error}')
-                # the runs under way finish and are reported too; the waiting ones are dropped
-                pool.shutdown(wait=False, cancel_futures=True)
+                # the runs under way finish and are reported too; the waiting ones are dropped. Each is cancelled
+                # on its own while the workers live, because a future cancelled by shutting the pool down is
+                # never reported to as_completed, which would then wait for ever
+                for other in futures:
+                    other.cancel()
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
     if failures:

@@ -121,8 +121,10 @@ def test_garbled_line_fails(old, new, message):
 
 @pytest.mark.parametrize('name, part', [
     ('XM1Aa', 'first stage'), ('XPD1A', 'first stage'), ('XPD2B', 'second stage'), ('XAZ2A', 'auto-zero switches'),
-    ('XDYBP', 'bottom-plate switches'), ('XLTa', 'latch'), ('XPD', 'inverters and NOR latch'),
-    ('XNC', 'inverters and NOR latch'), ('XIN1', 'inverters and NOR latch'),
+    ('XDYBP', 'bottom-plate switches'), ('XLTa', 'latch'), ('XPD', 'inverters, NOR latch and tail enable'),
+    ('XNC', 'inverters, NOR latch and tail enable'), ('XIN1', 'inverters, NOR latch and tail enable'),
+    ('XMG1', 'first stage'), ('XMG2', 'second stage'), ('XNER', 'inverters, NOR latch and tail enable'),
+    ('XPES', 'inverters, NOR latch and tail enable'),
 ])
 def test_parts_follow_the_name(name, part):
     assert budget.part(name) == part
@@ -289,3 +291,29 @@ def test_command_prints_the_rows_and_the_root_sums(monkeypatch, capsys):
 def test_command_fails_on_a_missing_netlist(tmp_path, capsys):
     assert budget.main([str(tmp_path / 'absent.spice')]) == 1
     assert 'no netlist' in capsys.readouterr().err
+
+
+def test_failed_run_among_many_fails_without_waiting_for_ever(monkeypatch, tmp_path):
+    # more jobs than workers, so that some are still waiting when the failure comes
+    import threading
+
+    def offset(text, corner, vcm, folder, bench):
+        if text == 'bad':
+            raise budget.spice.SpiceError('OUT does not change between -20 and +20 mV')
+        return 0.0
+
+    monkeypatch.setattr(budget, 'offset', offset)
+    jobs = [(f'job{k}', 'bad' if k == 1 else 'good', tmp_path / f'job{k}') for k in range(4 * budget.WORKERS)]
+    outcome = []
+
+    def run():
+        try:
+            budget._run_all(jobs, 'tt', 2.25, budget.BENCH)
+        except budget.BudgetError as error:
+            outcome.append(str(error))
+
+    thread = threading.Thread(target=run, daemon=True)
+    thread.start()
+    thread.join(timeout=30)
+    assert not thread.is_alive(), 'the budget still waits after a run failed'
+    assert outcome and 'job1: no offset_mv' in outcome[0]
