@@ -32,7 +32,7 @@ Ports
      - High evaluates the StrongARM latch, low resets it (its nodes are precharged to VDD).
    * - OUT
      - output
-     - High when INP was above INN at the last sampling instant, valid from about 0.9 ns after STROBE rises until the next strobe.
+     - High when INP was above INN at the last sampling instant, valid from about 1.4 ns after STROBE rises until the next strobe.
    * - VDD, GND
      - supply
      - 3.135 V to 3.465 V, and ground and substrate.
@@ -72,17 +72,20 @@ Circuit
    INP --SA1--+                       AZ1A (SHARE_N)        AZ2A (SHARE_N)
    INN --SA2--+-TA--||CA--GA1--+--[M1A  M1B]--DA1--||CCA--GA2--[M2A  M2B]--DA2--LI2 (latch)
                                |   stage 1, tail                stage 2, tail
-   INN --SB1--+                |   MT1 from VB                  MT2 from VB
+   INN --SB1--+                |   MT1 from VB, MG1 on EN       MT2 from VB, MG2 on EN
    INN --SB2--+-TB--||CB--GB1--+--   ...   ---DB1--||CCB--GB2--   ...   ---DB2--LI1 (latch)
 
    loads of each stage: PD diode-connected PMOS, PX cross-coupled PMOS
    latch: LI1/LI2 inputs, LN1/LN2 and LP1/LP2 cross-coupled, LR1 to LR4 reset, LTa/LTb tail on STROBE
    output: IN1/IP1 (Q1 to S1), IN2/IP2 (Q2 to R1), NOR latch NA to ND and PA to PD (OUT, OUTB)
-   drivers on each side s: Z_s = not SHARE_N, ZN_s = not SHARE, SD_s = not ZN_s, SDN_s = not Z_s
+   tail enable: EN = not (S1 or R1), NER/NES and PER/PES
+   drivers on each side s: SD_s = not SHARE_N, SDN_s = not SHARE
 
 DB2 rises above DA2 when INP was above INN at the sampling instant, so Q1 falls, S1 rises and OUT goes high.
 
-Each side has its own four drivers, so that every net that switches just after the sampling instant has a mirror image on the other side carrying the same edge. With one pair of drivers, SD on side A and SDN on side B, the extracted cell coupled 16 aF from SD into GA1 and 12 aF from SDN into GB1, and the two opposite edges gave several millivolts of mean offset. The auto-zero switches are PMOS alone: the auto-zero level lies 1.1 V to 1.3 V below VDD at every corner, where an NMOS switch with its gate at VDD hardly conducts. The auto-zero level (DA2, DB2) at each corner is in ``doc/comparator_gain.rst``.
+Both preamplifier tails have a switch in series with their sources (MG1, MG2), gated by EN, the NOR of the latch's inverted outputs S1 and R1. EN is high from the reset of the latch, when STROBE falls just before EVAL, until the latch has decided, 0.5 to 1.4 ns after STROBE rises, so the tails conduct through EVAL and the hold window and stop for the rest of the strobe. The cell needs no phase of its own for this, and the tails never stop before the decision that they serve.
+
+Each side has its own two drivers, one inverter from SHARE_N to SD and one from SHARE to SDN, so that every net that switches just after the sampling instant has a mirror image on the other side carrying the same edge. Their channels are 0.8 um long, which holds the bottom plates until SHARE_N has turned the auto-zero switches off (see Switch timing). With one pair of drivers, SD on side A and SDN on side B, an earlier cell coupled 16 aF from SD into GA1 and 12 aF from SDN into GB1, and the two opposite edges gave several millivolts of mean offset. The auto-zero switches are PMOS alone: the auto-zero level lies about 0.9 V below VDD at every corner, where an NMOS switch with its gate at VDD hardly conducts. The auto-zero level (DA2, DB2) at each corner is in ``doc/comparator_gain.rst``.
 
 Devices
 -------
@@ -100,8 +103,11 @@ Lengths and widths in um. Each pair is two units a side of two fingers each, A B
      - 4 / 0.5 a side
      - First stage pair
    * - MT1a, MT1b
-     - 2.4 / 1 each
-     - First stage tail, 12 uA from the 5 uA, 2/1 bias unit
+     - 1.2 / 1 each
+     - First stage tail, about 6 uA while it conducts, from the 5 uA, 2/1 bias unit
+   * - MG1
+     - 1 / 0.45
+     - First stage tail switch on EN
    * - PD1, PX1
      - 0.5 / 0.5, 0.8 / 0.5
      - First stage diode and cross-coupled loads; PX1 is 1.6 times PD1, so that the stage regenerates once its auto-zero switches open
@@ -109,8 +115,11 @@ Lengths and widths in um. Each pair is two units a side of two fingers each, A B
      - 4 / 0.5 a side
      - Second stage pair
    * - MT2a, MT2b
-     - 2.4 / 1 each
-     - Second stage tail, 12 uA
+     - 0.6 / 1 each
+     - Second stage tail, about 3 uA while it conducts
+   * - MG2
+     - 1 / 0.45
+     - Second stage tail switch on EN
    * - PD2, PX2
      - 0.5 / 1, 1.0 / 1
      - Second stage loads; PX2 is twice PD2
@@ -124,13 +133,13 @@ Lengths and widths in um. Each pair is two units a side of two fingers each, A B
      - 0.5 / 0.4 PMOS
      - Auto-zero switches
    * - SA1, SA2, SB1, SB2
-     - 0.5 / 0.45 NMOS, 0.8 / 0.4 PMOS
+     - 0.5 / 0.45 NMOS, 0.5 / 0.4 PMOS
      - Bottom-plate transmission gates
-   * - DZ, DY, DS, DT
-     - 0.5 / 0.45 NMOS, 1.0 / 0.4 PMOS
-     - Drivers of the bottom-plate switches, four a side
+   * - DS, DT
+     - 0.3 / 0.8 NMOS, 0.6 / 0.8 PMOS
+     - Drivers of the bottom-plate switches, two a side
    * - LI1, LI2
-     - 6 / 0.5
+     - 4 / 0.5
      - Latch inputs
    * - LN, LP
      - 1 / 0.5, 1 / 0.4
@@ -139,32 +148,35 @@ Lengths and widths in um. Each pair is two units a side of two fingers each, A B
      - 0.3 / 0.4
      - Latch reset
    * - LTa, LTb
-     - 1 / 0.5 each
+     - 0.5 / 0.5 each
      - Latch tail on STROBE
    * - IN, IP
-     - 0.6 / 0.45, 1.2 / 0.4
+     - 0.3 / 0.45, 0.6 / 0.4
      - Inverters between the latch and the NOR latch
    * - NA to ND, PA to PD
-     - 1.2 / 0.45, 2.4 / 0.4
+     - 0.4 / 0.45, 0.8 / 0.4
      - NOR latch
+   * - NER, NES, PER, PES
+     - 0.3 / 0.45, 0.6 / 0.4
+     - NOR of S1 and R1 that drives EN
 
 Layout
 ------
 
 .. figure:: comparator_layout.png
 
-   The comparator (``build/gds/comparator.gds``), 23.6 um by 40.2 um, 951 um2, drawn by ``doc/layout_picture.py`` from the built GDS.
+   The comparator (``build/gds/comparator.gds``), 24.5 um by 40.6 um, 995.5 um2, drawn by ``doc/layout_picture.py`` from the built GDS.
 
-The cell has eight rows, bottom first: the bottom-plate switches and their drivers (NMOS, PMOS); stage 1's loads and auto-zero switches; stage 1's pair with its tail halves; stage 2's pair with its tail halves; stage 2's loads and auto-zero switches; and the latch with its output stage (NMOS, PMOS). Each stage lies in two neighbouring rows, so that DA1, GA1, DA2 and GA2 each reach one channel and no two of them share one: stage 1's drains and gates in the channel between its loads and its pair, the two pairs' gates in the channel between the pairs, and stage 2's drains in the channel between its pair and its loads. In stage 1's load row a PMOS dummy and a tap stand between each auto-zero switch and the loads, so that SHARE_N's stubs to the switches' gates end clear of the two levels of DA1 and DB1 (a stub that ended beside one level of the pair and not the other gave 97 aF and 81 aF and several millivolts of mean offset). INP, INN, SHARE, SHARE_N and VB arrive on Metal4 at the bottom edge, and STROBE, OUT, VDD and GND leave at the top. Every row is mirrored about the vertical centre line, side A on the left, and the router places the two nets of each pair (GA1 and GB1, DA1 and DB1, and so on) as mirror images. The tracks of the floating and high-impedance nets (GA1 to DB2) keep an empty track from every other net's track; where such a pair takes two levels, it takes levels 0 and 2 with GND tracks outside both. SHARE and SHARE_N have their tracks drawn as far on side B as on side A, and the trunks of SHARE_N and STROBE lie on the centre line.
+The cell has eight rows, bottom first: the bottom-plate switches and their drivers (NMOS, PMOS); stage 1's loads and auto-zero switches; stage 1's pair with its tail halves; stage 2's pair with its tail halves; stage 2's loads and auto-zero switches; and the latch with its output stage (NMOS, PMOS). In the switch rows the four bottom-plate switches stand beside the centre line and the drivers outside them, so that INN, TA and TB stay short. Each stage lies in two neighbouring rows, so that DA1, GA1, DA2 and GA2 each reach one channel and no two of them share one: stage 1's drains and gates in the channel between its loads and its pair, the two pairs' gates in the channel between the pairs, and stage 2's drains in the channel between its pair and its loads. Each pair row has its tail switch at its left end and a dummy of the same size at its right end, so that the pair stays centred, and the NOR that drives EN is split into its two halves at the ends of the latch rows. In stage 1's load row a PMOS dummy and a tap stand between each auto-zero switch and the loads, so that SHARE_N's stubs to the switches' gates end clear of the two levels of DA1 and DB1 (a stub that ended beside one level of the pair and not the other gave 97 aF and 81 aF and several millivolts of mean offset). INP, INN, SHARE, SHARE_N and VB arrive on Metal4 at the bottom edge, and STROBE, OUT, VDD and GND leave at the top. Every row is mirrored about the vertical centre line, side A on the left, and the router places the two nets of each pair (GA1 and GB1, DA1 and DB1, and so on) as mirror images. The tracks of the floating and high-impedance nets (GA1 to DB2) keep an empty track from every other net's track; where such a pair takes two levels, it takes levels 0 and 2 with GND tracks outside both. SHARE and SHARE_N have their tracks drawn as far on side B as on side A, and the trunks of SHARE_N and STROBE lie on the centre line.
 
 CA and CB lie over stage 1's switches and pair with their sensitive side down: GA1 and GB1 on the Metal5 bottom plates, ringed by grounded Metal5 over a grounded Metal4 plate, and TA and TB on the TopMetal1 top plates, which reach islands in the switches' channel. CCA and CCB lie over stage 2's pair and loads without a guard, because their Metal5 plates (GA2, GB2) are driven through the first stage and the guard's 4 fF would cut the gain; the trunks that pass under them keep clear of their plates only.
 
-The extracted netlist (Magic's threshold at zero) couples 1 aF from INP to GA1 and nothing from INP to GB1, GA2 or GB2; GB1 has 1 aF to INN. GA1 and GB1 couple 188 aF to the top plates of their own capacitors (TA, TB) and 2 aF to the other side's, and GA2 and GB2 3 aF to their own side's TA or TB. SHARE_N, whose edge opens the auto-zero switches, couples 16 aF into GA1 and into GB1 and 20 aF into GA2 and into GB2.
+The extracted netlist of the run below (Magic's threshold at zero) has no coupling from INP or INN to any floating input. GA1 and GB1 couple 186 aF to the top plates of their own capacitors (TA, TB) and 1.8 aF to the other side's. SHARE_N, whose edge opens the auto-zero switches, couples 19 aF into GA1 and into GB1 and 18 aF into GA2 and into GB2. EN is not routed as a mirrored pair, and it couples 162 aF into GA2 against 11 aF into GB2, 77 aF into DA1 against 3 aF into DB1, and 133 aF into VB. EN falls only after the latch has decided and rises as STROBE falls, just before EVAL closes the auto-zero switches, so neither edge comes while a preamplifier input floats with a decision still to make.
 
 Results
 -------
 
-The figures come from ``signoff run signoff/pixel.toml`` on the extracted cell with the benches of commit 63f800b, at the 25 ns period. Offset is mean plus or minus 3 sigma of 40 mismatch samples.
+The figures come from ``signoff run signoff/pixel.toml`` on the extracted cell at the commit that brings this text, at the 25 ns period. Offset is mean plus or minus 3 sigma of 40 mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -176,27 +188,27 @@ The figures come from ``signoff run signoff/pixel.toml`` on the extracted cell w
      - Status
    * - offset_3sigma
      - 10 mV
-     - 2.2 to 4.5 mV, worst at ff_cold and 2.25 V (mean +0.17 mV, sigma 1.43 mV)
+     - 4.2 to 7.1 mV, worst at ff_cold and 1.2 V (mean +1.48 mV, sigma 1.87 mV)
      - met
    * - resolve (5 mV)
      - 12.5 ns
-     - 6.41 to 6.91 ns in all 18 runs
+     - 6.51 to 7.38 ns in all 18 runs
      - met
    * - comparator_current
      - 10 uA
-     - 43.6 to 48.1 uA
+     - 20.3 to 24.4 uA
      - not met
    * - comparator_load_shield
      - 20 fF
-     - 14.8 to 17.0 fF
+     - 14.9 to 16.6 fF
      - met
    * - comparator_load_vref
      - 20 fF
-     - 20.5 to 23.1 fF
-     - not met
+     - 16.1 to 18.0 fF
+     - met
    * - comparator.area_um2 (goal)
      - 1000 um2
-     - 951.0 um2
+     - 995.5 um2
      - met
 
 Mean and sigma of the offset at each point (mV), from the same run:
@@ -210,19 +222,19 @@ Mean and sigma of the offset at each point (mV), from the same run:
      - 2.25 V
      - 3.3 V
    * - tt
-     - -0.14, 1.09
-     - -0.25, 1.12
-     - -0.14, 1.08
+     - +0.88, 1.66
+     - +0.78, 1.60
+     - +0.68, 1.53
    * - ss_hot
-     - +0.05, 0.92
-     - -0.30, 0.91
-     - -0.35, 0.86
+     - +1.16, 1.72
+     - -0.11, 1.54
+     - +0.15, 1.36
    * - ff_cold
-     - +0.07, 1.40
-     - +0.17, 1.43
-     - +0.10, 1.41
+     - +1.48, 1.87
+     - +1.50, 1.84
+     - +1.38, 1.81
 
-The resolve time is the 6 ns hold window plus the latch's own decision, 0.41 to 0.91 ns. A positive input resolves 0.1 to 0.2 ns later than a negative one at every corner.
+The resolve time is the 6 ns hold window plus the latch's own decision, 0.51 to 1.38 ns. A positive input resolves 0.24 to 0.42 ns later than a negative one at every corner. The cell with 12 uA tails, 6/0.5 latch inputs and four drivers a side, which this one replaced at 25 ns, gave 2.2 to 4.5 mV, 6.41 to 6.91 ns, 43.6 to 48.1 uA and 20.5 to 23.1 fF on VREF (sign-off run with the benches of commit 63f800b).
 
 Gain at the strobe
 ------------------
@@ -238,74 +250,67 @@ The preamplifier's gain at the strobe is the difference DB2 - DA2 at STROBE's ri
      - Extracted
      - DA2, DB2 (V), extracted
    * - tt, 1.2 V
-     - 63.8
-     - 33.2
-     - 2.18
+     - 44.0
+     - 16.3
+     - 2.42
    * - ss_hot, 1.2 V
-     - 78.4
-     - 33.9
-     - 1.97
+     - 44.2
+     - 12.6
+     - 2.25
    * - ff_cold, 1.2 V
-     - 44.6
-     - 28.0
-     - 2.40
+     - 37.1
+     - 17.7
+     - 2.59
 
-The gain hardly moves with the common mode (27.8 to 28.0 at ff_cold, 33.6 to 34.5 at ss_hot), because each stage's inputs sit at its own auto-zero level. Both stages regenerate once the auto-zero switches open, so the gain grows with the hold window: the same cell gave 4.4 to 7.1 with the 2 ns window of the 12.5 ns period. ff_cold has the least gain and the largest sigma of the offset.
+Both stages regenerate once the auto-zero switches open, so the gain grows with the hold window: the cell with 12 uA tails gave 28 to 34 with the 6 ns window of the 25 ns period and 4.4 to 7.1 with the 2 ns window of the 12.5 ns period. The smaller tails halve it, because the stages' gm over the capacitance at their outputs sets how fast they regenerate, and the latch's inputs were reduced from 6/0.5 to 4/0.5 no further than the offset allowed.
 
 Offset budget
 -------------
 
-The budget is taken at the worst point of the row, ff_cold and 2.25 V, by ``python -m proxel.budget NETLIST --corner ff_cold --vcm 2.25`` on the extracted netlist of the run above (design run, 131 offset runs, nominal offset +0.10 mV). Each schematic device's extracted pieces get a 30 mV source in series with their gates, one run with each sign, and the change of the offset over the shift is scaled to the device's threshold sigma (7 mV um / sqrt(WL) for NMOS, 4.5 mV um / sqrt(WL) for PMOS). Devices that the extraction cannot tell apart (the two halves of each pair and each tail) are shifted together with their summed width. The parts are the root sums of squares over their devices. The bisection's 0.04 mV step resolves a sensitivity to about 0.0007 of the shift, so rows below about 0.01 mV are noise.
+The budget comes from ``python -m proxel.budget NETLIST --corner ss_hot --vcm 1.2`` on the extracted netlist of the run above (design run, nominal offset -0.45 mV). Each schematic device's extracted pieces get a 30 mV source in series with their gates, one run with each sign, and the change of the offset over the shift is scaled to the device's threshold sigma (7 mV um / sqrt(WL) for NMOS, 4.5 mV um / sqrt(WL) for PMOS). Devices that the extraction cannot tell apart (the two halves of each pair and each tail) are shifted together with their summed width. The parts are the root sums of squares over their devices. The bisection's 0.04 mV step resolves a sensitivity to about 0.0007 of the shift.
+
+The worst point of the row, ff_cold and 1.2 V, could not be budgeted: with a source of 30 mV, and also of 10 mV, in series with the gate of some drivers and bottom-plate switches (DSAN, SA1N, SA2N, SB2N), the operating point of a trial failed ("trouble with node vb") and the budget stopped with those devices named. The same happened at ff_cold and 2.25 V (DSAN) and at tt and 1.2 V. The Monte Carlo of the sign-off, whose samples shift every device at once, converged at every point.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 50 22 28
 
    * - Part
-     - Sigma at the input, ff_cold, 2.25 V (mV)
      - Sigma at the input, ss_hot, 1.2 V (mV)
-     - Largest device at ff_cold
-   * - First stage (pair, loads, tail)
-     - 0.61
-     - 0.68
-     - M1A and M1B, 0.35 mV each
-   * - Second stage (pair, loads, tail)
-     - 0.15
-     - 0.13
-     - M2A and M2B, 0.10 mV each
+     - Largest device
+   * - First stage (pair, loads, tail, tail switch)
+     - 1.30
+     - PD1A and PX1B, 0.61 mV each
+   * - Second stage (pair, loads, tail, tail switch)
+     - 0.86
+     - MT2, 0.75 mV
    * - Auto-zero switches
-     - 0.71
-     - 0.51
-     - AZ1A and AZ1B, 0.49 mV each
+     - 0.98
+     - AZ1A, 0.52 mV
    * - Bottom-plate switches and their drivers
-     - 0.04
-     - 0.07
-     - SB1N, 0.03 mV
+     - 0.16
+     - SB1P, 0.14 mV
    * - Latch
-     - 0.36
-     - 0.23
-     - LN2, 0.21 mV
-   * - Inverters and NOR latch
-     - 0.01
-     - 0.02
-     -
+     - 0.75
+     - LI2, 0.39 mV
+   * - Inverters, NOR latch and EN
+     - 0.77
+     - NC, 0.72 mV
    * - Threshold mismatch together
-     - 1.01
-     - 0.89
+     - 2.14
      -
    * - Monte Carlo, 40 samples (signoff run)
-     - 1.43
-     - 0.92
+     - 1.72
      -
 
-The auto-zero switches of the first stage lead: their threshold mismatch becomes a mismatch of the charge that they inject into GA1 and GB1 when SHARE_N opens them, and nothing after the sampling instant removes it. The first stage's pair and loads follow, as their auto-zero residue. With 28 to 34 of gain in front of it, the latch adds 0.36 mV and the inverters and NOR latch nothing measurable, where at the 12.5 ns period the latch gave 2.1 mV and the inverters 1.2 mV. The two sides of every pair have equal sensitivities of opposite sign, and the offset is linear in the shift: for M1A at ff_cold the two signs move it by 2.148 mV and 2.149 mV.
+The first stage's loads and the auto-zero switches lead, as the stage's auto-zero residue and as the mismatch of the charge that the switches inject when SHARE_N opens them. The second stage's tail appears on its own (0.75 mV) although a tail is common to both sides of its stage, and NC in the NOR latch gives 0.72 mV where ND, its partner on the other side, gives nothing measurable. Both are one-sided, as the latch's terms were at the 12.5 ns period, which shows that near the trip point the decision is not complete when the output stage takes it: a late S1 or R1 also stops the tails through EN. The linear root sum therefore overstates the Monte Carlo figure. The cell with 12 uA tails gave 0.89 mV at the same point, with 0.03 mV from its inverters and NOR latch (design run with the same command).
 
-The threshold terms explain about half the Monte Carlo variance at ff_cold (1.01 mV against 1.43 mV), and nearly all of it at ss_hot. The rest is the current-factor mismatch of the same devices and the mismatch of the cmim capacitors, which the Monte Carlo draws and the gate shifts leave out; the split between the two was not measured. kT/C on CA and CB, about 0.6 mV at GA1 - GB1 at -20 C with about 18 fF on each floating input, or 1.5 mV at the input after an attenuation of about 0.43, is noise and is not in the Monte Carlo (hand calculation).
+kT/C on CA and CB, about 0.7 mV at GA1 - GB1 at 85 C with about 18 fF on each floating input, or 1.7 mV at the input after an attenuation of about 0.43, is noise and is not in the Monte Carlo (hand calculation).
 
 Current split
 -------------
 
-The split is taken on the extracted cell by ``python -m proxel.characterise supply NETLIST``, which puts each group behind its own VDD source, at 2.25 V with the input's sign alternating (uA, design runs on the netlist of the run above).
+The split is taken on the extracted cell by ``python -m proxel.characterise supply NETLIST``, which puts each group behind its own VDD source, at 2.25 V with the input's sign alternating (uA, design runs on the netlist of the run above). The tail switches count with their stages and the NOR that drives EN with the output stage.
 
 .. list-table::
    :header-rows: 1
@@ -316,38 +321,111 @@ The split is taken on the extracted cell by ``python -m proxel.characterise supp
      - Stage 1
      - Stage 2
      - Latch
-     - Inverters and NOR latch
+     - Inverters, NOR latch and EN
      - Drivers
    * - tt
-     - 45.6
-     - 12.1
-     - 12.1
-     - 7.3
-     - 5.2
-     - 8.9
+     - 22.0
+     - 4.2
+     - 2.5
+     - 6.1
+     - 5.4
+     - 3.8
    * - ss_hot
-     - 43.7
-     - 12.0
-     - 11.9
-     - 6.6
-     - 4.8
-     - 8.3
+     - 20.3
+     - 3.7
+     - 2.2
+     - 5.7
+     - 5.0
+     - 3.6
    * - ff_cold
-     - 48.0
-     - 12.3
-     - 12.3
-     - 8.2
-     - 5.8
-     - 9.4
+     - 24.3
+     - 4.9
+     - 2.8
+     - 6.7
+     - 5.9
+     - 4.0
 
-The two tails draw their 24 uA whatever the clock. The other 21.4 uA at tt is charge switched once a period, 0.54 pC, about what a period switched at 12.5 ns, now at half the rate.
+The tails conduct for about 16 ns of each 25 ns period and draw 6.7 uA on average at tt. The other 15.3 uA is charge switched once a period, 0.38 pC. ``python -m proxel.switched NETLIST tt`` sums C V f over the nets that switch each conversion, with each net's wiring from the extracted netlist, the gate and junction capacitance of the devices on it from the kit's model constants (oxide thickness, overlap length, zero-bias junction capacitance), and the number of full swings it makes in a period (design run on the same netlist):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 14 14 14
+
+   * - Net
+     - Wiring (fF)
+     - Devices (fF)
+     - Swings a period
+     - C V f (uA)
+     - Group
+   * - SD_A, SD_B, SDN_A, SDN_B
+     - 3.4 to 4.0
+     - 2.9
+     - 1 each
+     - 3.48
+     - drivers
+   * - Q1, Q2
+     - 11.5
+     - 8.3
+     - one of the two
+     - 2.62
+     - latch
+   * - P1, P2
+     - 5.5
+     - 1.9
+     - 1 each
+     - 1.96
+     - latch
+   * - LS
+     - 4.0
+     - 3.1
+     - 0.4 (reset to DA2 less a threshold)
+     - 0.38
+     - latch
+   * - S1, R1
+     - 5.2
+     - 5.5
+     - one of the two
+     - 1.42
+     - output
+   * - OUT, OUTB
+     - 8.8 to 8.9
+     - 3.6
+     - one of the two
+     - 1.64
+     - output
+   * - PS, PR
+     - 0.7
+     - 0.6
+     - one of the two
+     - 0.18
+     - output
+   * - EN
+     - 8.1
+     - 5.9
+     - 1
+     - 1.85
+     - output
+   * - EP
+     - 6.1
+     - 0.5
+     - 0.5
+     - 0.44
+     - output
+   * - Together
+     - 96.6
+     - 60.8
+     -
+     - 13.94
+     -
+
+The hand sum is 13.94 uA against the 15.33 uA that the split gives above the tails at tt (0.91). By group it gives 3.48 uA for the drivers against 3.79 uA, 4.96 uA for the latch against 6.12 uA, and 5.50 uA for the output stage against 5.42 uA. The latch draws more than its C V f because current flows from VDD through LP and LN to the tail while it regenerates. On the schematic, where there is no wiring, the drivers' hand sum and their share of the split agree within 0.3% (tests/test_switched.py). Wiring is 61% of the switched capacitance, and Q1, Q2, EN, OUT and OUTB carry the most of it.
 
 Switch timing
 -------------
 
 ``benches/timing.sp`` times the edges at the second sampling instant on the extracted cell. The auto-zero margin runs from SHARE_N reaching 90% of VDD, when the auto-zero switches are off, to the first bottom-plate driver (SD_A or SDN_A) leaving its rail by 10%. The strobe margin runs from CA's plate TA settling within 1 mV of INN to the start of STROBE's rising edge, 6 ns after the sampling instant.
 
-.. list-table:: ``signoff sim signoff/pixel.toml timing`` on the extracted cell at commit 63f800b (design runs)
+.. list-table:: ``signoff sim signoff/pixel.toml timing`` on the extracted cell at the commit that brings this text (design runs)
    :header-rows: 1
    :widths: 34 33 33
 
@@ -355,30 +433,82 @@ Switch timing
      - Auto-zero margin (ps)
      - Strobe margin (ns)
    * - ff_cold, 1.2 V
-     - 48.4
-     - 5.69
-   * - ff_cold, 2.25 V
-     - 49.8
-     - 5.62
-   * - ff_cold, 3.3 V
-     - 50.0
-     - 5.61
-   * - ss_hot, 1.2 V
-     - 87.2
+     - 25.5
      - 5.45
+   * - ff_cold, 2.25 V
+     - 24.8
+     - 5.37
+   * - ff_cold, 3.3 V
+     - 23.0
+     - 5.44
+   * - ss_hot, 1.2 V
+     - 54.3
+     - 4.97
    * - ss_hot, 2.25 V
-     - 89.4
-     - 5.25
+     - 50.9
+     - 4.77
    * - ss_hot, 3.3 V
-     - 89.5
-     - 5.34
+     - 50.8
+     - 4.94
 
-The auto-zero margin is set by the drivers alone and does not depend on the period. TA settles on INN within 0.3 to 0.7 ns of the sampling instant, so the latch sees a settled plate at every point.
+With one inverter a driver, SD follows SHARE_N's rising edge directly, and only the inverter's 0.8 um channel keeps it behind the auto-zero switches' turn-off. The margin is 23 ps at ff_cold, half of what the two-inverter drivers gave (48 to 50 ps), and SD moves before SDN at every point. TA settles on INN within 0.5 to 1.2 ns of the sampling instant, so the latch sees a settled plate at every point.
+
+Attempts at comparator_current
+------------------------------
+
+Each attempt starts from the cell with 12 uA tails at 25 ns (43.6 to 48.1 uA), is laid out and extracted like the cell, and is measured with ``signoff sim`` on the extracted netlist (design runs; the offset over 40 samples, and at 1.2 V only where so marked).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 16 34
+
+   * - Attempt
+     - Change
+     - Current (uA)
+     - Other figures
+   * - 1
+     - Sizes only: tails 2.4/1 and 1.2/1 (6 and 3 uA), latch inputs 2/0.5, drivers 0.3/0.45 and 0.6/0.4, NOR latch 0.4/0.45 and 0.8/0.4, inverters 0.3/0.45 and 0.6/0.4, bottom-plate switches 0.3/0.45 and 0.5/0.4
+     - 28.3, 26.0, 31.4 at tt, ss_hot, ff_cold, 2.25 V
+     - VREF load 19.1 to 21.4 fF, over the row at 5 of 9 points; offset 7.1 mV at worst at 1.2 V; resolve 6.47 to 7.29 ns; 910 um2; tests/test_bench_timing.py failed at ss_hot with 0.3 um switch NMOS
+   * - 2
+     - 1, with four 1.0/0.45 tail switches at both ends of the pair rows, gated by the NOR of S1 and R1, and the switches and drivers reordered so that INN stays short
+     - 30.3, 28.0, 33.3
+     - EN carried 16.9 fF (3.4 fF to VB), and its charge ate what the gating saved; VREF load 15.6 to 17.8 fF; offset 6.0 mV at worst; 988 um2
+   * - 3
+     - Both halves of the NOR at the left end
+     - not measured
+     - Q1 and Q2 lost their mirror symmetry (9.7 fF against 12.9 fF), decisions went wrong and resolve gave no value in any of its 18 runs
+   * - 4
+     - One 0.5/0.45 switch a stage with a dummy opposite, the NOR split between the two ends, switch NMOS 0.4/0.45
+     - 24.3 to 28.8 at the nine points
+     - VREF load 16.3 to 18.2 fF; offset -9.35 mV at worst (sigma 2.81 mV); 999.4 um2; measured with a dummy of another size opposite the switch
+   * - 5
+     - 4, with each driver one inverter of 1.0 um length from SHARE_N or SHARE
+     - 19.5 to 23.4
+     - VREF load 15.8 to 17.8 fF; offset -8.76 mV at worst (sigma 2.72 mV)
+   * - 6
+     - 5, with 1.0/0.45 tail switches and dummies of their size
+     - 20.1 to 24.2
+     - offset 7.7 mV at worst; the plate was 1.26 mV from INN at the strobe at ss_hot, over the timing bench's 1 mV
+   * - 7
+     - 6, with the latch tail 2 x 0.5/0.5 and switch NMOS 0.5/0.45
+     - 19.4 to 23.2
+     - timing met; offset 9.34 mV at worst (sigma 2.77 mV)
+   * - 8
+     - 7, with latch inputs 4/0.5
+     - 22.1, 20.4, 24.4 at 2.25 V
+     - offset met at the nine points, 7.45 mV at worst; 995.5 um2
+   * - 9
+     - 8, with drivers 0.8 um long (the cell)
+     - 20.3 to 24.4
+     - as in Results; with 1.0 um the offset bench's operating point with OUT set did not converge
+
+Gating the tails saves what they would draw for the 9 ns of the strobe, about 3.2 uA on 9 uA of tails, but only once EN's wiring is short and its switches few (attempt 2 against 4). One inverter a driver removes four nets a side. The row's 10 uA is not reached: about 6.7 uA of tails are left, which the first stage's auto-zero loop at 1.2 V and the latch's gain need, and 15 uA of switched charge, 61% of it wiring. 12 to 14 uA would need that wiring cut to about a third, which the present floor plan does not give. The row stays in ``signoff/pending`` with the cell's figure.
 
 At the 12.5 ns period
 ---------------------
 
-Every bench up to this cell ran one conversion each 12.5 ns, which is 80 MHz, with STROBE 2 ns after the sampling instant. There the same extracted cell gave an offset of 7.4 to 10.2 mV (worst at ss_hot and 1.2 V, mean +1.8 mV, sigma 2.8 mV), resolve in 2.49 to 3.15 ns and 64.3 to 73.6 uA. With only 2 ns to regenerate, the preamplifier's gain at the strobe was 4.4 to 7.1, so the latch's and the inverters' offsets reached the input nearly whole, and at ss_hot the latch had not split Q1 and Q2 when STROBE fell for inputs within about 1 mV of the trip point. The supply bench counted every switched charge twice. The specification's clock is 40 MHz, one conversion each 25 ns, and the phases were corrected to it (doc/design_review.rst, row O). The attempts made at 12.5 ns on the earlier floor plans and sizes are in the project's history.
+Every bench up to the cell with 12 uA tails ran one conversion each 12.5 ns, which is 80 MHz, with STROBE 2 ns after the sampling instant. There that cell gave an offset of 7.4 to 10.2 mV (worst at ss_hot and 1.2 V, mean +1.8 mV, sigma 2.8 mV), resolve in 2.49 to 3.15 ns and 64.3 to 73.6 uA. With only 2 ns to regenerate, the preamplifier's gain at the strobe was 4.4 to 7.1, so the latch's and the inverters' offsets reached the input nearly whole, and at ss_hot the latch had not split Q1 and Q2 when STROBE fell for inputs within about 1 mV of the trip point. The supply bench counted every switched charge twice. The specification's clock is 40 MHz, one conversion each 25 ns, and the phases were corrected to it (doc/design_review.rst, row O). The attempts made at 12.5 ns on the earlier floor plans and sizes are in the project's history.
 
 The first comparator
 --------------------
@@ -388,4 +518,4 @@ The comparator that this one replaced was a static preamplifier with resistive P
 Open items
 ----------
 
-comparator_current and comparator_load_vref are not met on the extracted cell and stand in ``signoff/pending`` with these figures. The two tails take 24 uA of the current and the latch, the output stage and the drivers another 20 to 23 uA. INN carries CB, three switches and about 10 fF of wiring on INN and TB, which puts it 0.5 fF to 3.1 fF over its row.
+comparator_current is not met on the extracted cell and stands in ``signoff/pending`` with this figure. The second stage has not recovered from its stop by the end of EVAL at 40 MHz: on the schematic at tt its tail node T2 averages 2.2 V there against 1.5 V at 20 MHz, and the current its tail does not draw at 20 MHz is 0.41 of that at 40 MHz rather than half. The offset and resolve rows are met with it, but it bounds how far the tails can be cut, and its test case stands as a ``miss:`` row.

@@ -125,13 +125,13 @@ Each row is a failing case found against the architecture, with its severity, th
    * - G
      - From the sampling instant to the strobe there are only about 2 ns, so the preamplifier's gain at the strobe is set by gm / C at each stage's outputs, and a near-minimum latch alone breaks the offset row.
      - high
-     - Two auto-zeroed stages coupled through CC, and the latch sized from the gain at the strobe. With the 6 ns hold window of the 25 ns period (row O) the extracted gain at the strobe is 28 to 34 at 1.2 V, against 4.4 to 7.1 with the 2 ns of the 12.5 ns period.
-     - Row offset_3sigma, 40 samples at three corners and three common modes on the extracted cell, in every sign-off run: met, 2.2 to 4.5 mV. The offset budget in doc/comparator.rst is compared there with the Monte Carlo figure.
+     - Two auto-zeroed stages coupled through CC, and the latch sized from the gain at the strobe. With the 6 ns hold window of the 25 ns period (row O) the extracted gain at the strobe was 28 to 34 at 1.2 V with 12 uA tails, against 4.4 to 7.1 with the 2 ns of the 12.5 ns period; with the tails of 6 and 3 uA that row P asked for it is 12.6 to 17.7, and the latch inputs are 4/0.5.
+     - Row offset_3sigma, 40 samples at three corners and three common modes on the extracted cell, in every sign-off run: met, 4.2 to 7.1 mV. The offset budget in doc/comparator.rst is compared there with the Monte Carlo figure.
    * - H
      - The power table gave the latch and SR latch 60 fC a decision, while a near-minimum latch with its SR latch drew 112 to 155 fC on its schematic.
      - high
      - The comparator_current row stays at 10 uA. The current is split by group on the extracted cell.
-     - Row comparator_current at three corners and common modes: not met (43.6 to 48.1 uA extracted at 25 ns). The split is in doc/comparator.rst.
+     - Row comparator_current at three corners and common modes: not met (20.3 to 24.4 uA extracted at 25 ns). The split and a hand sum of C V f over the switching nets are in doc/comparator.rst.
    * - I
      - CA and CB with their TopMetal1 top plates on the floating inputs couple 0.3 to 0.5 fF from the shield, and the shield's return to VDD before the strobe moves the floating input by 30 to 50 mV. A TopMetal1 ring does not fit beside the shield.
      - high
@@ -161,7 +161,7 @@ Each row is a failing case found against the architecture, with its severity, th
      - With STROBE high for 1 ns a late decision at ss_hot and 1.2 V crossed half VDD and was lost when STROBE fell.
      - medium
      - STROBE is high from 6 ns after the sampling instant until 0.1 ns before the next EVAL (benches/phases.sp). The NOR latch was enlarged (1.2/0.45 and 2.4/0.4) when the extracted cell at ss_hot left OUT near half VDD at the read.
-     - Row resolve at three corners, three common modes and both signs, in every sign-off run: met, 6.41 to 6.91 ns on the extracted cell.
+     - Row resolve at three corners, three common modes and both signs, in every sign-off run: met, 6.51 to 7.38 ns on the extracted cell.
    * - O
      - The plan gave one 40 MHz period as 12.5 ns, and every bench ran at 80 MHz. The preamplifier had 2 ns before the strobe, for a gain of 4.4 to 7.1 on the extracted cell, the offset reached 10.2 mV at ss_hot and 1.2 V, and the supply bench counted every switched charge twice (64.3 to 73.6 uA).
      - high
@@ -171,7 +171,7 @@ Each row is a failing case found against the architecture, with its severity, th
      - The power table gave the preamplifier about 6 uA and the latch, output stage and drivers 4 uA. A lighter cell drew 26.4 to 31.9 uA, of which 17 to 23 uA is switched charge. A sizing search that scores the worst margin over all rows would chase the 10 uA row and shrink the tails and latch until the offset row failed too.
      - high
      - The table carries the measured figures and the 10 uA row is expected to be missed. pixel_current binds, with about 33 uA for the comparator. The sizing score takes the specification's rows alone until all are met.
-     - Open. Row comparator_current and its recorded attempts at 25 ns (the issue on the comparator's current and VREF load), pixel_current on the frontend bench, and the sizing objective's test (planned:sizing:worst_corner), all in signoff/pending.
+     - Row comparator_current and its nine recorded attempts at 25 ns (doc/comparator.rst): the tails gated by the latch's own decision, one inverter a bottom-plate driver and smaller latch and output sizes bring the extracted cell from 43.6 to 48.1 uA to 20.3 to 24.4 uA with offset_3sigma (7.1 mV at worst) and resolve still met; the row stays missed with that figure in signoff/pending. The lumped bench puts the pixel at 32 to 37 uA. pixel_current on the frontend bench and the sizing objective's test (planned:sizing:worst_corner) follow, both in signoff/pending.
    * - Q
      - The buffer tail is switched at its source, so its channel charge (about 17 fC at 40 uA) leaves VB at every EVAL and returns at the sampling instant, and the preamplifier's tails share VB. A bench with two pixels hides how a row of eight kicks one line.
      - medium

@@ -138,7 +138,7 @@ Front end on lumped loads
 
 ``benches/lumped.sp`` is the development bench of the front end. It has the loads of the compare bench and, for each of a ridge and a valley pixel, the switches (plate PMOS 1/0.45, shield PMOS 4/0.45, NS reset NMOS 0.5/0.45, a transmission gate of 0.5/0.45 devices, tail switch NMOS 4/0.45), buffer5t and the sampling comparator with INP on SHIELD and INN on VREF. VREF is 0.665 VDD, between the ridge and valley levels, from a source that rises with the supplies over the first 1 ns and is DC after that. The phases are those of ``benches/phases.sp``. The bench starts from power-up and counts every conversion, the first included. It is not a row of the sign-off; it runs with ``signoff sim signoff/pixel.toml lumped --corner C``.
 
-.. list-table:: Lumped front end with the sampling comparator at 25 ns, ``signoff sim signoff/pixel.toml lumped`` at commit 63f800b (extracted cells)
+.. list-table:: Lumped front end with the sampling comparator at 25 ns, ``signoff sim signoff/pixel.toml lumped`` at the commit that brings the comparator with gated tails (extracted cells)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -147,37 +147,37 @@ Front end on lumped loads
      - ss_hot
      - ff_cold
    * - Ridge-valley difference, least (mV)
-     - 846
-     - 694
-     - 913
+     - 845
+     - 692
+     - 912
    * - Tracking at the sampling instant, worst (mV)
-     - 14.7
-     - 15.9
-     - 13.6
+     - 12.5
+     - 14.6
+     - 11.1
    * - Shield below VDD at the end of PRE (mV)
      - 0.1
-     - 0.8
+     - 0.9
      - 0.1
    * - Valley level, least (V)
      - 1.76
-     - 1.66
-     - 1.85
+     - 1.67
+     - 1.86
    * - VB swing in EVAL (mV)
-     - 19.5
-     - 19.9
-     - 19.4
+     - 18.9
+     - 20.0
+     - 18.3
    * - Front end current, per pixel (uA)
-     - 14.3
-     - 13.9
-     - 14.7
+     - 14.6
+     - 14.1
+     - 15.0
    * - Comparator current, per pixel (uA)
-     - 42.9
-     - 41.4
-     - 44.8
+     - 19.9
+     - 18.3
+     - 21.9
    * - Pixel current, front end and comparator (uA)
-     - 57.2
-     - 55.3
-     - 59.4
+     - 34.5
+     - 32.4
+     - 36.9
    * - Wrong decisions
      - 0
      - 0
@@ -189,8 +189,8 @@ The valley lies well above 1.3 V because Cs is still the design point's 12 fF, w
 
 The continuous comparator that the sampling comparator replaced put its 16/2 input pair on SHIELD, which about doubled the shield's load and left the tracking at 28 to 46 mV, and its saturated preamplifier misread valleys because it recovered with a time constant of about 4 ns (doc/design_review.rst, rows 19 and 20). With the sampling comparator both are gone. Two results still stand against the pixel's rows:
 
-- The comparator draws 41 to 45 uA here, so the pixel draws 55 to 59 uA against the 50 uA of pixel_current (doc/comparator.rst).
-- VB moves by 19 to 20 mV in each EVAL, because the gated tail draws its channel charge from VB when its source switch closes. With a 32/2 tail and no capacitance on VB, a design run lost half the tail current at ff_cold. The bench holds 1 pF on VB for the column's bias line. The swing is taken between SHARE's edges, so the steps as the tail switch closes and opens are left out of it; at 12.5 ns, with the window on the edges, the same cells gave 24 to 27 mV.
+- The comparator draws 18 to 22 uA here, less than in its supply bench because each pixel's decision keeps its sign, and the pixel draws 32 to 37 uA against the 50 uA of pixel_current. The comparator with 12 uA tails drew 41 to 45 uA, and the pixel 55 to 59 uA (doc/comparator.rst).
+- VB moves by 18 to 20 mV in each EVAL, because the gated tail draws its channel charge from VB when its source switch closes. With a 32/2 tail and no capacitance on VB, a design run lost half the tail current at ff_cold. The bench holds 1 pF on VB for the column's bias line. The swing is taken between SHARE's edges, so the steps as the tail switch closes and opens are left out of it; at 12.5 ns, with the window on the edges, the same cells gave 24 to 27 mV.
 
 Peer
 ----

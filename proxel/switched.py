@@ -18,11 +18,14 @@ EPSILON_OXIDE = 3.9
 
 # full swings from VDD in a period, for an input whose sign turns every conversion. Each driver output rises
 # and falls once; one of Q1 and Q2, of S1 and R1, and of OUT and OUTB swings; P1 and P2 both fall to
-# ground while STROBE is high and are reset to VDD; LS is reset only to DA2 less a threshold, about 0.4 VDD
+# ground while STROBE is high and are reset to VDD; LS is reset only to DA2 less a threshold, about 0.4 VDD.
+# EN falls once the latch has decided and rises at its reset; EP, inside the NOR's PMOS stack, follows the
+# side that decided
 SWINGS = {
-    'z_a': 1, 'z_b': 1, 'zn_a': 1, 'zn_b': 1, 'sd_a': 1, 'sd_b': 1, 'sdn_a': 1, 'sdn_b': 1,
+    'sd_a': 1, 'sd_b': 1, 'sdn_a': 1, 'sdn_b': 1,
     'q1': 0.5, 'q2': 0.5, 'p1': 1, 'p2': 1, 'ls': 0.4,
     's1': 0.5, 'r1': 0.5, 'out': 0.5, 'outb': 0.5, 'ps': 0.5, 'pr': 0.5,
+    'en': 1, 'ep': 0.5,
 }
 
 NUMBER = re.compile(r'^([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)$', re.I)

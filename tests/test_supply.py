@@ -159,10 +159,7 @@ def test_switched_groups_halve_at_half_the_rate(split, half, group):
     assert half[f'split_{group}_ua'] == pytest.approx(split[f'split_{group}_ua'] / 2, rel=0.05)
 
 
-# stage 2 has not recovered from its stop by the end of EVAL at 40 MHz: T2 averages 2.2 V there against 1.5 V at
-# 20 MHz, so its tail carries 5% more there, and the current it does not draw at 20 MHz is 0.41 of that at 40 MHz
-@pytest.mark.parametrize('stage', ['stage1', pytest.param('stage2', marks=pytest.mark.xfail(
-    strict=True, reason='stage 2 is still settling at the 40 MHz sampling instant'))])
+@pytest.mark.parametrize('stage', ['stage1', 'stage2'])
 def test_tails_stop_for_the_same_time_each_period(split, half, stage):
     # the tails stop from the decision to the end of the strobe in every period, so what they do not draw halves
     # at 20 MHz, and they carry the same current while they conduct

@@ -5,7 +5,7 @@ import pytest
 from benchkit import SCHEMATIC, require_tools
 from proxel import characterise, switched
 
-DRIVERS = ['z_a', 'z_b', 'zn_a', 'zn_b', 'sd_a', 'sd_b', 'sdn_a', 'sdn_b']
+DRIVERS = ['sd_a', 'sd_b', 'sdn_a', 'sdn_b']
 
 
 def cell(*lines):
@@ -36,10 +36,10 @@ def test_coupling_between_switching_nets_counts_on_both():
 
 
 def test_device_terminals_land_on_their_nets():
-    _, devices = switched.capacitances(cell('X1 sd_a zn_a GND GND sg13_hv_nmos ad=0.34p as=0.34p pd=2.68u ps=2.68u '
-                                            'w=1u l=0.5u'), {'sd_a': 1, 'zn_a': 1})
+    _, devices = switched.capacitances(cell('X1 sd_a share GND GND sg13_hv_nmos ad=0.34p as=0.34p pd=2.68u ps=2.68u '
+                                            'w=1u l=0.5u'), {'sd_a': 1, 'share': 1})
     assert devices['sd_a'] == pytest.approx(3.577e-16, rel=1e-3)
-    assert devices['zn_a'] == pytest.approx(2.919e-15, rel=1e-3)
+    assert devices['share'] == pytest.approx(2.919e-15, rel=1e-3)
 
 
 def test_drivers_agree_with_the_supply_split(tmp_path):
