@@ -303,7 +303,7 @@ The worst point of the row, ff_cold and 1.2 V, could not be budgeted: with a sou
      - 1.72
      -
 
-The first stage's loads and the auto-zero switches lead, as the stage's auto-zero residue and as the mismatch of the charge that the switches inject when SHARE_N opens them. The second stage's tail appears on its own (0.75 mV) although a tail is common to both sides of its stage, and NC in the NOR latch gives 0.72 mV where ND, its partner on the other side, gives nothing measurable. Both are one-sided, as the latch's terms were at the 12.5 ns period, which shows that near the trip point the decision is not complete when the output stage takes it: a late S1 or R1 also stops the tails through EN. The linear root sum therefore overstates the Monte Carlo figure. The cell with 12 uA tails gave 0.89 mV at the same point, with 0.03 mV from its inverters and NOR latch (design run with the same command).
+The first stage's loads and the auto-zero switches lead, as the stage's auto-zero residue and as the mismatch of the charge that the switches inject when SHARE_N opens them. The second stage's tail appears on its own (0.75 mV) although a tail is common to both sides of its stage, and NC in the NOR latch gives 0.72 mV where ND, its partner on the other side, gives nothing measurable. Both are one-sided, as the latch's terms were at the 12.5 ns period, which suggests that near the trip point the decision is not complete when the output stage takes it. A late S1 or R1 would then also stop the tails through EN while the latch still regenerates; that was not measured apart. The linear root sum overstates the Monte Carlo figure. The cell with 12 uA tails gave 0.89 mV at the same point, with 0.02 mV from its inverters and NOR latch (design run with the same command).
 
 kT/C on CA and CB, about 0.7 mV at GA1 - GB1 at 85 C with about 18 fF on each floating input, or 1.7 mV at the input after an attenuation of about 0.43, is noise and is not in the Monte Carlo (hand calculation).
 
