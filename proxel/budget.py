@@ -35,8 +35,6 @@ PARTS = (
     ('latch', r'(LI|LN|LP|LR|LT)\w*'),
     ('inverters, NOR latch and tail enable', r'(IN|IP)\w*|[NP][A-D]|[NP]E[RS]'),
 )
-SCALE = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3, '': 1.0}
-NUMBER = re.compile(r'([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk]?)', re.I)
 TOLERANCE_UM = 1e-6
 
 
@@ -140,11 +138,10 @@ def _same(a, b):
 
 
 def _number(word, where):
-    match = NUMBER.fullmatch(word.strip())
-    if not match:
-        raise BudgetError(f'{where}: cannot read the number {word!r}')
-    suffix = match[2].lower()
-    return float(match[1]) * (1e6 if suffix == 'meg' else SCALE[suffix])
+    try:
+        return spice.number(word)
+    except spice.SpiceError:
+        raise BudgetError(f'{where}: cannot read the number {word!r}') from None
 
 
 def _text(netlist):

@@ -62,6 +62,16 @@ ERRORS = re.compile(
 FAILED_MEASURE = re.compile(r'^\s*(?:Error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)', re.I)
 FIGURE = re.compile(r'^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$')
 INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.I | re.M)
+NUMBER = re.compile(r'([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk]?)', re.I)
+SCALE = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3, 'meg': 1e6, '': 1.0}
+
+
+def number(word):
+    """A SPICE number with an optional scale suffix, such as 0.34p or 1meg."""
+    match = NUMBER.fullmatch(word.strip())
+    if not match:
+        raise SpiceError(f'{word!r} is no number')
+    return float(match[1]) * SCALE[match[2].lower()]
 
 
 def _deck_text(deck):

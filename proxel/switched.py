@@ -28,8 +28,6 @@ SWINGS = {
     'en': 1, 'ep': 0.5,
 }
 
-NUMBER = re.compile(r'^([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)$', re.I)
-SCALE = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, '': 1.0}
 
 
 class SwitchedError(RuntimeError):
@@ -37,10 +35,10 @@ class SwitchedError(RuntimeError):
 
 
 def value(word):
-    match = NUMBER.match(word)
-    if not match:
-        raise SwitchedError(f'{word!r} is no number')
-    return float(match[1]) * SCALE[match[2].lower()]
+    try:
+        return spice.number(word)
+    except spice.SpiceError as error:
+        raise SwitchedError(str(error)) from None
 
 
 def subcircuit(text, cell='comparator'):

@@ -112,3 +112,15 @@ def test_included_file_with_root_fails(tmp_path):
     included.write_text('.include "$ROOT/benches/phases.sp"\n')
     with pytest.raises(spice.SpiceError, match=r'\$ROOT'):
         spice.compose(f'title\n.include "{included}"\n.end\n', 'tt')
+
+
+@pytest.mark.parametrize('word, expected', [('0.34p', 0.34e-12), ('1meg', 1e6), ('10F', 10e-15), ('2.68u', 2.68e-6),
+                                            ('-5e-3', -5e-3), ('.5n', 0.5e-9), ('12', 12.0)])
+def test_number_reads_scale_suffixes(word, expected):
+    assert spice.number(word) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize('word', ['tenf', '1.2.3', '', '3x', 'p'])
+def test_garbled_number_fails(word):
+    with pytest.raises(spice.SpiceError, match='is no number'):
+        spice.number(word)
