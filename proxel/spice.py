@@ -100,8 +100,11 @@ def _included(text):
 
 
 def compose(deck, corner='tt', params=None, includes=()):
-    if corner not in CORNERS:
-        raise SpiceError(f'unknown corner {corner!r}; the spec names {", ".join(CORNERS)}')
+    # a Corner of its own serves the crossings of the specification's ranges, which name no corner
+    if not isinstance(corner, Corner):
+        if corner not in CORNERS:
+            raise SpiceError(f'unknown corner {corner!r}; the spec names {", ".join(CORNERS)}')
+        corner = CORNERS[corner]
     text = _deck_text(deck)
     params = dict(params or {})
     title, _, body = text.partition('\n')
@@ -117,7 +120,7 @@ def compose(deck, corner='tt', params=None, includes=()):
             if re.search(rf'(?im)^\.param\b.*\b{re.escape(name)}\s*=', part):
                 raise SpiceError(f'the deck sets its own {name}, which the runner supplies')
 
-    lines = [title, *CORNERS[corner].header()]
+    lines = [title, *corner.header()]
     lines += [f'.param {name}={value}' for name, value in params.items()]
     for path in includes:
         path = pathlib.Path(path).resolve()

@@ -28,6 +28,15 @@ def test_corner_header_and_parameters():
     assert '.temp 85.0' in lines
 
 
+def test_corner_of_its_own():
+    crossing = spice.Corner('crossing', 'ss', 3.135, 85, res='wcs', cap='bcs')
+    lines = spice.compose(DECK, crossing).splitlines()
+    assert '.lib cornerMOShv.lib mos_ss' in lines
+    assert '.lib cornerRES.lib res_wcs' in lines
+    assert '.lib cornerCAP.lib cap_bcs' in lines
+    assert '.temp 85' in lines
+
+
 def test_unknown_corner_fails():
     with pytest.raises(spice.SpiceError, match='unknown corner'):
         spice.compose(DECK, 'nokit_tt')

@@ -24,7 +24,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 |---|---|
 | proxel/ | kit access, row placement and routing, primitives, blocks, build, the structure check, the phase check, the plate stack figures and the comparator's characterisation (gain at the strobe, supply split, offset budget, switched charge) |
 | cells/ | schematics written by `make` (committed) |
-| benches/ | ngspice decks that the sign-off runs |
+| benches/ | ngspice decks, for the sign-off and for the tests |
 | design/ | sizes |
 | signoff/ | configuration, locked specification, open items |
 | doc/ | design notes, the design review table, and the script that draws the layout pictures |
