@@ -12,6 +12,7 @@ from proxel import pdk
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPEC = ROOT / 'signoff' / 'pixel.limits.toml'
+CONFIG = ROOT / 'signoff' / 'pixel.toml'
 
 
 class SpiceError(RuntimeError):
@@ -52,6 +53,18 @@ def _corners(path):
 
 
 CORNERS = _corners(SPEC)
+
+
+def _options(path):
+    """The sign-off's [spice] options, so that a project run converges as the sign-off's runs do."""
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f'cannot read the simulator options from {path}: {error}') from error
+    return table.get('spice', {}).get('options', '')
+
+
+OPTIONS = _options(CONFIG)
 
 # the log lines that make a run worthless, on top of failed measures
 ERRORS = re.compile(
@@ -121,6 +134,8 @@ def compose(deck, corner='tt', params=None, includes=()):
                 raise SpiceError(f'the deck sets its own {name}, which the runner supplies')
 
     lines = [title, *corner.header()]
+    if OPTIONS:
+        lines.append(f'.options {OPTIONS}')
     lines += [f'.param {name}={value}' for name, value in params.items()]
     for path in includes:
         path = pathlib.Path(path).resolve()

@@ -146,7 +146,8 @@ def test_lumped_decides_every_conversion(lumped, corner, arrangement):
 def test_comparator_leaves_the_tracking(lumped, corner):
     loaded, _ = lumped(corner, 'fingers')
     unloaded, _ = lumped(corner, 'fingers', comparator=False)
-    assert unloaded['icomp_ua'] == 0, 'the run without the comparator still draws comparator current'
+    # the sign-off's rshunt of 1e12 ohm leaves the comparator's empty supply a few pA
+    assert abs(unloaded['icomp_ua']) < 1e-4, 'the run without the comparator still draws comparator current'
     assert abs(loaded['track_mv'] - unloaded['track_mv']) <= TRACKING_SHIFT_MV
 
 

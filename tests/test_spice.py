@@ -28,6 +28,20 @@ def test_corner_header_and_parameters():
     assert '.temp 85.0' in lines
 
 
+def test_signoff_options_are_applied():
+    assert spice.OPTIONS, 'signoff/pixel.toml sets no simulator options'
+    assert f'.options {spice.OPTIONS}' in spice.compose(DECK, 'tt').splitlines()
+
+
+def test_unreadable_configuration_fails(tmp_path):
+    garbled = tmp_path / 'pixel.toml'
+    garbled.write_text('[spice\noptions = "rshunt=1e12"\n')
+    with pytest.raises(spice.SpiceError, match='simulator options'):
+        spice._options(garbled)
+    with pytest.raises(spice.SpiceError, match='simulator options'):
+        spice._options(tmp_path / 'absent.toml')
+
+
 def test_corner_of_its_own():
     crossing = spice.Corner('crossing', 'ss', 3.135, 85, res='wcs', cap='bcs')
     lines = spice.compose(DECK, crossing).splitlines()
