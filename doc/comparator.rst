@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The pixel's comparator is an auto-zeroed sampling comparator. Two NMOS-input preamplifier stages are zeroed during EVAL, each with its outputs joined to its own inputs, and the second stage takes the first stage's output through the coupling capacitors CCA and CCB, so that the first stage's offset is held on them. The input is sampled on CA and CB by their bottom plates when SHARE falls, at the end of EVAL, and both stages amplify the held difference for 6 ns. A StrongARM latch then evaluates on STROBE and drives a NOR latch through two inverters, which holds OUT until the next strobe. The decision is made in the same 25 ns period as its sample, before the next PRE moves the shield. Every device is an hv device of the kit (sg13_hv_nmos, sg13_hv_pmos) and the four capacitors are cap_cmim.
+The pixel's comparator is an auto-zeroed sampling comparator. Two NMOS-input preamplifier stages are zeroed during EVAL, each with its outputs joined to its own inputs, and the second stage takes the first stage's output through the coupling capacitors CCA and CCB, so that the first stage's offset is held on them. The input is sampled on CA and CB by their bottom plates when SHARE falls, at the end of EVAL, and both stages amplify the held difference for 6 ns. A StrongARM latch then evaluates on STROBE and drives a NOR latch through two inverters, which holds OUT until the next strobe. Once the latch has decided, both tails stop and the second stage's outputs are joined until the next EVAL, so that every auto-zero starts from the same state whatever the last decision was. The decision is made in the same 25 ns period as its sample, before the next PRE moves the shield. Every device is an hv device of the kit (sg13_hv_nmos, sg13_hv_pmos) and the four capacitors are cap_cmim.
 
 The schematic is written to ``cells/comparator.spice`` and the layout to ``build/gds/comparator.gds`` by ``make``, both from ``design/sizes.toml`` through ``proxel/blocks/comparator.py``.
 
@@ -79,11 +79,14 @@ Circuit
    latch: LI1/LI2 inputs, LN1/LN2 and LP1/LP2 cross-coupled, LR1 to LR4 reset, LTa/LTb tail on STROBE
    output: IN1/IP1 (Q1 to S1), IN2/IP2 (Q2 to R1), NOR latch NA to ND and PA to PD (OUT, OUTB)
    tail enable: EN = not (S1 or R1), NER/NES and PER/PES
+   equaliser: EQ2 from DA2 to DB2, PMOS on EN
    drivers on each side s: SD_s = not SHARE_N, SDN_s = not SHARE
 
 DB2 rises above DA2 when INP was above INN at the sampling instant, so Q1 falls, S1 rises and OUT goes high.
 
 Both preamplifier tails have a switch in series with their sources (MG1, MG2), gated by EN, the NOR of the latch's inverted outputs S1 and R1. EN is high from the reset of the latch, when STROBE falls just before EVAL, until the latch has decided, 0.5 to 1.4 ns after STROBE rises, so the tails conduct through EVAL and the hold window and stop for the rest of the strobe. The cell needs no phase of its own for this, and the tails never stop before the decision that they serve.
+
+While EN is low, EQ2 joins DA2 and DB2. The second stage would otherwise hold the decision through the strobe, the latch's reset would lift both nodes above VDD through LI1 and LI2 as STROBE falls, and at ss_hot the next auto-zero would not erase that state by the sampling instant, so that a 5 mV input after 150 mV of the same sign would be decided wrongly. EQ2 turns off as EN rises, before EVAL, and the auto-zero takes up its channel charge. Stage 1 has no equaliser of its own, because one in its load row widens the cell beyond the area goal (1029.5 um2).
 
 Each side has its own two drivers, one inverter from SHARE_N to SD and one from SHARE to SDN, so that every net that switches just after the sampling instant has a mirror image on the other side carrying the same edge. Their channels are 0.8 um long, which holds the bottom plates until SHARE_N has turned the auto-zero switches off (see Switch timing). With one pair of drivers, SD on side A and SDN on side B, an earlier cell coupled 16 aF from SD into GA1 and 12 aF from SDN into GB1, and the two opposite edges gave several millivolts of mean offset. The auto-zero switches are PMOS alone: the auto-zero level lies about 0.9 V below VDD at every corner, where an NMOS switch with its gate at VDD hardly conducts. The auto-zero level (DA2, DB2) at each corner is in ``doc/comparator_gain.rst``.
 
@@ -159,6 +162,9 @@ Lengths and widths in um. Each pair is two units a side of two fingers each, A B
    * - NER, NES, PER, PES
      - 0.3 / 0.45, 0.6 / 0.4
      - NOR of S1 and R1 that drives EN
+   * - EQ2
+     - 0.5 / 0.4 PMOS
+     - Joins DA2 and DB2 while EN is low
 
 Layout
 ------
@@ -167,11 +173,11 @@ Layout
 
    The comparator (``build/gds/comparator.gds``), 24.5 um by 40.6 um, 995.5 um2, drawn by ``doc/layout_picture.py`` from the built GDS.
 
-The cell has eight rows, bottom first: the bottom-plate switches and their drivers (NMOS, PMOS); stage 1's loads and auto-zero switches; stage 1's pair with its tail halves; stage 2's pair with its tail halves; stage 2's loads and auto-zero switches; and the latch with its output stage (NMOS, PMOS). In the switch rows the four bottom-plate switches stand beside the centre line and the drivers outside them, so that INN, TA and TB stay short. Each stage lies in two neighbouring rows, so that DA1, GA1, DA2 and GA2 each reach one channel and no two of them share one: stage 1's drains and gates in the channel between its loads and its pair, the two pairs' gates in the channel between the pairs, and stage 2's drains in the channel between its pair and its loads. Each pair row has its tail switch at its left end and a dummy of the same size at its right end, so that the pair stays centred, and the NOR that drives EN is split into its two halves at the ends of the latch rows. In stage 1's load row a PMOS dummy and a tap stand between each auto-zero switch and the loads, so that SHARE_N's stubs to the switches' gates end clear of the two levels of DA1 and DB1 (a stub that ended beside one level of the pair and not the other gave 97 aF and 81 aF and several millivolts of mean offset). INP, INN, SHARE, SHARE_N and VB arrive on Metal4 at the bottom edge, and STROBE, OUT, VDD and GND leave at the top. Every row is mirrored about the vertical centre line, side A on the left, and the router places the two nets of each pair (GA1 and GB1, DA1 and DB1, and so on) as mirror images. The tracks of the floating and high-impedance nets (GA1 to DB2) keep an empty track from every other net's track; where such a pair takes two levels, it takes levels 0 and 2 with GND tracks outside both. SHARE and SHARE_N have their tracks drawn as far on side B as on side A, and the trunks of SHARE_N and STROBE lie on the centre line.
+The cell has eight rows, bottom first: the bottom-plate switches and their drivers (NMOS, PMOS); stage 1's loads and auto-zero switches; stage 1's pair with its tail halves; stage 2's pair with its tail halves; stage 2's loads and auto-zero switches; and the latch with its output stage (NMOS, PMOS). In the switch rows the four bottom-plate switches stand beside the centre line and the drivers outside them, so that INN, TA and TB stay short. Each stage lies in two neighbouring rows, so that DA1, GA1, DA2 and GA2 each reach one channel and no two of them share one: stage 1's drains and gates in the channel between its loads and its pair, the two pairs' gates in the channel between the pairs, and stage 2's drains in the channel between its pair and its loads. EQ2 stands on the centre line of stage 2's load row, between the cross-coupled loads, with DA2 on its left and DB2 on its right. Each pair row has its tail switch at its left end and a dummy of the same size at its right end, so that the pair stays centred, and the NOR that drives EN is split into its two halves at the ends of the latch rows. In stage 1's load row a PMOS dummy and a tap stand between each auto-zero switch and the loads, so that SHARE_N's stubs to the switches' gates end clear of the two levels of DA1 and DB1 (a stub that ended beside one level of the pair and not the other gave 97 aF and 81 aF and several millivolts of mean offset). INP, INN, SHARE, SHARE_N and VB arrive on Metal4 at the bottom edge, and STROBE, OUT, VDD and GND leave at the top. Every row is mirrored about the vertical centre line, side A on the left, and the router places the two nets of each pair (GA1 and GB1, DA1 and DB1, and so on) as mirror images. The tracks of the floating and high-impedance nets (GA1 to DB2) keep an empty track from every other net's track; where such a pair takes two levels, it takes levels 0 and 2 with GND tracks outside both. SHARE and SHARE_N have their tracks drawn as far on side B as on side A, and the trunks of SHARE_N and STROBE lie on the centre line.
 
 CA and CB lie over stage 1's switches and pair with their sensitive side down: GA1 and GB1 on the Metal5 bottom plates, ringed by grounded Metal5 over a grounded Metal4 plate, and TA and TB on the TopMetal1 top plates, which reach islands in the switches' channel. CCA and CCB lie over stage 2's pair and loads without a guard, because their Metal5 plates (GA2, GB2) are driven through the first stage and the guard's 4 fF would cut the gain; the trunks that pass under them keep clear of their plates only.
 
-The extracted netlist of the run below (Magic's threshold at zero) has no coupling from INP or INN to any floating input. GA1 and GB1 couple 186 aF to the top plates of their own capacitors (TA, TB) and 1.8 aF to the other side's. SHARE_N, whose edge opens the auto-zero switches, couples 19 aF into GA1 and into GB1 and 18 aF into GA2 and into GB2. EN is not routed as a mirrored pair, and it couples 162 aF into GA2 against 11 aF into GB2, 77 aF into DA1 against 3 aF into DB1, and 133 aF into VB. EN falls only after the latch has decided and rises as STROBE falls, just before EVAL closes the auto-zero switches, so neither edge comes while a preamplifier input floats with a decision still to make.
+The extracted netlist of the run below (Magic's threshold at zero) has no coupling from INP or INN to any floating input. GA1 and GB1 couple 186 aF to the top plates of their own capacitors (TA, TB) and 1.8 aF to the other side's. SHARE_N, whose edge opens the auto-zero switches, couples 19 aF into GA1 and into GB1 and 18 aF into GA2 and into GB2. EN is not routed as a mirrored pair, and it couples 164 aF into GA2 against 11 aF into GB2, 77 aF into DA1 against 3 aF into DB1, and 133 aF into VB. Its stub to EQ2 couples 155 aF into DA2 and 158 aF into DB2. EN falls only after the latch has decided and rises as STROBE falls, just before EVAL closes the auto-zero switches, so neither edge comes while a preamplifier input floats with a decision still to make.
 
 Results
 -------
@@ -188,7 +194,7 @@ The figures come from ``signoff run signoff/pixel.toml`` on the extracted cell a
      - Status
    * - offset_3sigma
      - 10 mV
-     - 4.2 to 7.1 mV, worst at ff_cold and 1.2 V (mean +1.48 mV, sigma 1.87 mV)
+     - 5.5 to 8.9 mV, worst at ff_cold and 1.2 V (mean +1.65 mV, sigma 2.43 mV)
      - met
    * - resolve (5 mV)
      - 12.5 ns
@@ -210,6 +216,10 @@ The figures come from ``signoff run signoff/pixel.toml`` on the extracted cell a
      - 1000 um2
      - 995.5 um2
      - met
+   * - 5 mV after 150 mV of either sign (``tests/test_recovery.py``)
+     - no wrong decision
+     - every decision right at tt, ss_hot, ff_cold and the crossing, 1.2, 2.25 and 3.3 V
+     - met
 
 Mean and sigma of the offset at each point (mV), from the same run:
 
@@ -222,17 +232,21 @@ Mean and sigma of the offset at each point (mV), from the same run:
      - 2.25 V
      - 3.3 V
    * - tt
-     - +0.88, 1.66
-     - +0.78, 1.60
-     - +0.68, 1.53
+     - +0.94, 2.12
+     - +0.86, 2.04
+     - +0.79, 1.94
    * - ss_hot
-     - +1.16, 1.72
-     - -0.11, 1.54
-     - +0.15, 1.36
+     - +1.14, 2.04
+     - -0.10, 1.85
+     - +0.25, 1.76
    * - ff_cold
-     - +1.48, 1.87
-     - +1.50, 1.84
-     - +1.38, 1.81
+     - +1.65, 2.43
+     - +1.68, 2.42
+     - +1.55, 2.36
+
+With 300 samples at ff_cold and 1.2 V (``signoff sim signoff/pixel.toml offset --corner ff_cold --at vcm=1.2 --samples 300``, design run) the offset is mean +1.24 mV, sigma 2.20 mV, and 7.8 mV at 3 sigma. On the 24 of those samples with the largest offsets, EQ2 held off by its gate leaves 17 offsets as they are, and the other seven move by one step of the search (five) or by four (two), 0.16 mV at most.
+
+The recovery test runs eight conversions in a row (``benches/recovery.sp``): -150, +5, +150, +5, -150, -5, +150 and -5 mV, with INP moved as a shield and INN at the common mode, on the cell that ``signoff extract`` gives, with nominal devices. The crossing is slow transistors with the smallest cmim (ss, 3.135 V, 85 C, cap bcs, res wcs). On the same extracted cell, a search for the trip point of the second of two conversions puts the trip point after +150 mV within 0.15 to 0.79 mV of the one after -150 mV at the four corners and the three common modes (design runs, a bisection over the second input to 0.03 mV).
 
 The resolve time is the 6 ns hold window plus the latch's own decision, 0.51 to 1.38 ns. A positive input resolves 0.24 to 0.42 ns later than a negative one at every corner. The cell with 12 uA tails, 6/0.5 latch inputs and four drivers a side, which this one replaced at 25 ns, gave 2.2 to 4.5 mV, 6.41 to 6.91 ns, 43.6 to 48.1 uA and 20.5 to 23.1 fF on VREF (sign-off run with the benches of commit 63f800b).
 
@@ -250,16 +264,16 @@ The preamplifier's gain at the strobe is the difference DB2 - DA2 at STROBE's ri
      - Extracted
      - DA2, DB2 (V), extracted
    * - tt, 1.2 V
-     - 44.0
-     - 16.3
-     - 2.42
+     - 43.5
+     - 15.5
+     - 2.41
    * - ss_hot, 1.2 V
-     - 44.2
-     - 12.6
+     - 43.5
+     - 12.2
      - 2.25
    * - ff_cold, 1.2 V
-     - 37.1
-     - 17.7
+     - 36.9
+     - 17.2
      - 2.59
 
 Both stages regenerate once the auto-zero switches open, so the gain grows with the hold window: the cell with 12 uA tails gave 28 to 34 with the 6 ns window of the 25 ns period and 4.4 to 7.1 with the 2 ns window of the 12.5 ns period. The smaller tails halve it, because the stages' gm over the capacitance at their outputs sets how fast they regenerate, and the latch's inputs were reduced from 6/0.5 to 4/0.5 no further than the offset allowed.
@@ -267,50 +281,57 @@ Both stages regenerate once the auto-zero switches open, so the gain grows with 
 Offset budget
 -------------
 
-The budget comes from ``python -m proxel.budget NETLIST --corner ss_hot --vcm 1.2`` on the extracted netlist of the run above (design run, nominal offset -0.45 mV). Each schematic device's extracted pieces get a 30 mV source in series with their gates, one run with each sign, and the change of the offset over the shift is scaled to the device's threshold sigma (7 mV um / sqrt(WL) for NMOS, 4.5 mV um / sqrt(WL) for PMOS). Devices that the extraction cannot tell apart (the two halves of each pair and each tail) are shifted together with their summed width. The parts are the root sums of squares over their devices. The bisection's 0.04 mV step resolves a sensitivity to about 0.0007 of the shift.
-
-The worst point of the row, ff_cold and 1.2 V, could not be budgeted: with a source of 30 mV, and also of 10 mV, in series with the gate of some drivers and bottom-plate switches (DSAN, SA1N, SA2N, SB2N), the operating point of a trial failed ("trouble with node vb") and the budget stopped with those devices named. The same happened at ff_cold and 2.25 V (DSAN) and at tt and 1.2 V. The Monte Carlo of the sign-off, whose samples shift every device at once, converged at every point.
+The budget comes from ``python -m proxel.budget NETLIST --corner C --vcm 1.2`` on the extracted netlist of the run above, at ss_hot and at ff_cold, the row's worst point (design runs, nominal offset +0.76 mV and +1.15 mV). Each schematic device's extracted pieces get a 30 mV source in series with their gates, one run with each sign, and the change of the offset over the shift is scaled to the device's threshold sigma (7 mV um / sqrt(WL) for NMOS, 4.5 mV um / sqrt(WL) for PMOS). Devices that the extraction cannot tell apart (the two halves of each pair and each tail) are shifted together with their summed width. The parts are the root sums of squares over their devices. The bisection's 0.04 mV step resolves a sensitivity to about 0.0007 of the shift. Every run takes the sign-off's simulator options (rshunt), with which the operating point of every trial converges at both points.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 22 28
+   :widths: 34 16 16 34
 
    * - Part
-     - Sigma at the input, ss_hot, 1.2 V (mV)
-     - Largest device
+     - ss_hot, 1.2 V (mV)
+     - ff_cold, 1.2 V (mV)
+     - Largest devices, ss_hot and ff_cold
    * - First stage (pair, loads, tail, tail switch)
-     - 1.30
-     - PD1A and PX1B, 0.61 mV each
-   * - Second stage (pair, loads, tail, tail switch)
-     - 0.86
-     - MT2, 0.75 mV
+     - 1.39
+     - 0.95
+     - PX1B 0.70 mV, the pair 0.43 mV a side
+   * - Second stage (pair, loads, tail, tail switch, EQ2)
+     - 0.36
+     - 0.24
+     - the pair, 0.23 and 0.17 mV a side
    * - Auto-zero switches
-     - 0.98
-     - AZ1A, 0.52 mV
+     - 0.52
+     - 0.79
+     - AZ1B 0.37 mV, AZ1A 0.54 mV
    * - Bottom-plate switches and their drivers
-     - 0.16
-     - SB1P, 0.14 mV
+     - 0.08
+     - 0.03
+     - DSAN and DSBN 0.05 mV, SA1P and SB1P 0.01 mV
    * - Latch
-     - 0.75
-     - LI2, 0.39 mV
+     - 0.72
+     - 0.59
+     - LI1 0.40 mV, LN2 0.30 mV
    * - Inverters, NOR latch and EN
-     - 0.77
-     - NC, 0.72 mV
+     - 0.11
+     - 0.07
+     - IN2 0.06 mV, IN1 and IN2 0.05 mV
    * - Threshold mismatch together
-     - 2.14
+     - 1.69
+     - 1.39
      -
    * - Monte Carlo, 40 samples (signoff run)
-     - 1.72
+     - 2.04
+     - 2.43
      -
 
-The first stage's loads and the auto-zero switches lead, as the stage's auto-zero residue and as the mismatch of the charge that the switches inject when SHARE_N opens them. The second stage's tail appears on its own (0.75 mV) although a tail is common to both sides of its stage, and NC in the NOR latch gives 0.72 mV where ND, its partner on the other side, gives nothing measurable. Both are one-sided, as the latch's terms were at the 12.5 ns period, which suggests that near the trip point the decision is not complete when the output stage takes it. A late S1 or R1 would then also stop the tails through EN while the latch still regenerates; that was not measured apart. The linear root sum overstates the Monte Carlo figure. The cell with 12 uA tails gave 0.89 mV at the same point, with 0.02 mV from its inverters and NOR latch (design run with the same command).
+The first stage's loads and pair and the auto-zero switches lead, as the stage's auto-zero residue and as the mismatch of the charge that the switches inject when SHARE_N opens them. At ss_hot the first stage's tail gives 0.36 mV on its own although it is common to both sides of its stage, and at ff_cold 0.02 mV. EQ2 gives nothing measurable at either point, since it is off from the start of EVAL until the latch has decided. The sum stays below the Monte Carlo, whose samples also vary each device's mobility factor (factuo in the sign-off's netlists), which the budget leaves out.
 
 kT/C on CA and CB, about 0.7 mV at GA1 - GB1 at 85 C with about 18 fF on each floating input, or 1.7 mV at the input after an attenuation of about 0.43, is noise and is not in the Monte Carlo (hand calculation).
 
 Current split
 -------------
 
-The split is taken on the extracted cell by ``python -m proxel.characterise supply NETLIST``, which puts each group behind its own VDD source, at 2.25 V with the input's sign alternating (uA, design runs on the netlist of the run above). The tail switches count with their stages and the NOR that drives EN with the output stage.
+The split is taken on the extracted cell by ``python -m proxel.characterise supply NETLIST``, which puts each group behind its own VDD source, at 2.25 V with the input's sign alternating (uA, design runs on the netlist of the run above). The tail switches count with their stages, EQ2 with stage 2, and the NOR that drives EN with the output stage.
 
 .. list-table::
    :header-rows: 1
@@ -327,25 +348,25 @@ The split is taken on the extracted cell by ``python -m proxel.characterise supp
      - 22.0
      - 4.2
      - 2.5
-     - 6.1
-     - 5.4
+     - 6.0
+     - 5.6
      - 3.8
    * - ss_hot
      - 20.3
      - 3.7
      - 2.2
-     - 5.7
-     - 5.0
+     - 5.6
+     - 5.2
      - 3.6
    * - ff_cold
      - 24.3
      - 4.9
      - 2.8
-     - 6.7
-     - 5.9
+     - 6.5
+     - 6.1
      - 4.0
 
-The tails conduct for about 16 ns of each 25 ns period and draw 6.7 uA on average at tt. The other 15.3 uA is charge switched once a period, 0.38 pC. ``python -m proxel.switched NETLIST tt`` sums C V f over the nets that switch each conversion, with each net's wiring from the extracted netlist, the gate and junction capacitance of the devices on it from the kit's model constants (oxide thickness, overlap length, zero-bias junction capacitance), and the number of full swings it makes in a period (design run on the same netlist):
+The tails conduct for about 16 ns of each 25 ns period and draw 6.7 uA on average at tt. The other 15.4 uA is charge switched once a period, 0.38 pC. ``python -m proxel.switched NETLIST tt`` sums C V f over the nets that switch each conversion, with each net's wiring from the extracted netlist, the gate and junction capacitance of the devices on it from the kit's model constants (oxide thickness, overlap length, zero-bias junction capacitance), and the number of full swings it makes in a period (design run on the same netlist):
 
 .. list-table::
    :header-rows: 1
@@ -364,16 +385,16 @@ The tails conduct for about 16 ns of each 25 ns period and draw 6.7 uA on averag
      - 3.48
      - drivers
    * - Q1, Q2
-     - 11.5
+     - 11.4
      - 8.3
      - one of the two
-     - 2.62
+     - 2.60
      - latch
    * - P1, P2
      - 5.5
      - 1.9
      - 1 each
-     - 1.96
+     - 1.94
      - latch
    * - LS
      - 4.0
@@ -385,13 +406,13 @@ The tails conduct for about 16 ns of each 25 ns period and draw 6.7 uA on averag
      - 5.2
      - 5.5
      - one of the two
-     - 1.42
+     - 1.41
      - output
    * - OUT, OUTB
-     - 8.8 to 8.9
+     - 8.7 to 8.8
      - 3.6
      - one of the two
-     - 1.64
+     - 1.63
      - output
    * - PS, PR
      - 0.7
@@ -400,25 +421,25 @@ The tails conduct for about 16 ns of each 25 ns period and draw 6.7 uA on averag
      - 0.18
      - output
    * - EN
-     - 8.1
-     - 5.9
+     - 9.2
+     - 7.0
      - 1
-     - 1.85
+     - 2.14
      - output
    * - EP
      - 6.1
      - 0.5
      - 0.5
-     - 0.44
+     - 0.43
      - output
    * - Together
-     - 96.6
-     - 60.8
+     - 97.0
+     - 62.0
      -
-     - 13.94
+     - 14.18
      -
 
-The hand sum is 13.94 uA against the 15.33 uA that the split gives above the tails at tt (0.91). By group it gives 3.48 uA for the drivers against 3.79 uA, 4.96 uA for the latch against 6.12 uA, and 5.50 uA for the output stage against 5.42 uA. The latch draws more than its C V f because current flows from VDD through LP and LN to the tail while it regenerates. On the schematic, where there is no wiring, the drivers' hand sum and their share of the split agree within 0.3% (tests/test_switched.py). Wiring is 61% of the switched capacitance, and Q1, Q2, EN, OUT and OUTB carry the most of it.
+The hand sum is 14.18 uA against the 15.36 uA that the split gives above the tails at tt (0.92). By group it gives 3.48 uA for the drivers against 3.79 uA, 4.92 uA for the latch against 5.99 uA, and 5.79 uA for the output stage against 5.58 uA. The latch draws more than its C V f because current flows from VDD through LP and LN to the tail while it regenerates. On the schematic, where there is no wiring, the drivers' hand sum and their share of the split agree within 0.3% (tests/test_switched.py). Wiring is 61% of the switched capacitance, and Q1, Q2, EN, OUT and OUTB carry the most of it.
 
 Switch timing
 -------------
@@ -518,4 +539,4 @@ The comparator that this one replaced was a static preamplifier with resistive P
 Open items
 ----------
 
-comparator_current is not met on the extracted cell and stands in ``signoff/pending`` with this figure. The second stage has not recovered from its stop by the end of EVAL at 40 MHz: on the schematic at tt its tail node T2 averages 2.2 V there against 1.5 V at 20 MHz, and the current its tail does not draw at 20 MHz is 0.41 of that at 40 MHz rather than half. The offset and resolve rows are met with it, but it bounds how far the tails can be cut, and its test case stands as a ``miss:`` row.
+comparator_current is not met on the extracted cell and stands in ``signoff/pending`` with this figure. The second stage has not recovered from its stop by the end of EVAL at 40 MHz: on the schematic at tt its tail node T2 averages 2.2 V there against 1.5 V at 20 MHz, and the current its tail does not draw at 20 MHz is 0.41 of that at 40 MHz rather than half. The offset and resolve rows and the recovery test are met with it, but it bounds how far the tails can be cut, and its test case stands as a ``miss:`` row. On the schematic at tt and 2.25 V the stage-2 group of the supply split draws 2.48 uA against 2.37 uA through its tail devices, 4.6% more, where the test allows 2%. EQ2's well carries 0.003 uA of it, and the rest was not traced. That case also stands as a ``miss:`` row.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. Rows 12 and 13 come from the comparator's own design runs. Rows 14 to 18 are cases C, E, A, B and D of the review of the floor plan and the corners, made by reading and hand calculation, with case C rerun on the extracted comparator (40 samples) and case E found by measurement. Rows 19 to 21 were found with the lumped front end bench (doc/frontend.rst). Rows F to N are the findings of the review of the sampling comparator and of its feasibility runs on the schematic, with what the extracted cell showed. Rows O to T are the findings of the review of the 40 MHz period, made by reading and hand calculation, with O and P found by measurement. A row whose cover names a block that is not built yet, or a row that is not met, has its item in ``signoff/pending``.
+Each row is a failing case found against the architecture, with its severity, the fix made in the architecture or the reason for none, and the test or sign-off run that covers it. Rows 1 to 10 come from the first review of the plan, made by reading and hand calculation before any design work. Row 11 comes from a second reading of the plan. Rows 12 and 13 come from the comparator's own design runs. Rows 14 to 18 are cases C, E, A, B and D of the review of the floor plan and the corners, made by reading and hand calculation, with case C rerun on the extracted comparator (40 samples) and case E found by measurement. Rows 19 to 21 were found with the lumped front end bench (doc/frontend.rst). Rows F to N are the findings of the review of the sampling comparator and of its feasibility runs on the schematic, with what the extracted cell showed. Rows O to T are the findings of the review of the 40 MHz period, made by reading and hand calculation, with O and P found by measurement. Row U was found by measurement on the extracted comparator. A row whose cover names a block that is not built yet, or a row that is not met, has its item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +125,8 @@ Each row is a failing case found against the architecture, with its severity, th
    * - G
      - From the sampling instant to the strobe there are only about 2 ns, so the preamplifier's gain at the strobe is set by gm / C at each stage's outputs, and a near-minimum latch alone breaks the offset row.
      - high
-     - Two auto-zeroed stages coupled through CC, and the latch sized from the gain at the strobe. With the 6 ns hold window of the 25 ns period (row O) the extracted gain at the strobe was 28 to 34 at 1.2 V with 12 uA tails, against 4.4 to 7.1 with the 2 ns of the 12.5 ns period; with the tails of 6 and 3 uA that row P asked for it is 12.6 to 17.7, and the latch inputs are 4/0.5.
-     - Row offset_3sigma, 40 samples at three corners and three common modes on the extracted cell, in every sign-off run: met, 4.2 to 7.1 mV. The offset budget in doc/comparator.rst is compared there with the Monte Carlo figure.
+     - Two auto-zeroed stages coupled through CC, and the latch sized from the gain at the strobe. With the 6 ns hold window of the 25 ns period (row O) the extracted gain at the strobe was 28 to 34 at 1.2 V with 12 uA tails, against 4.4 to 7.1 with the 2 ns of the 12.5 ns period; with the tails of 6 and 3 uA that row P asked for it is 12.2 to 17.2, and the latch inputs are 4/0.5.
+     - Row offset_3sigma, 40 samples at three corners and three common modes on the extracted cell, in every sign-off run: met, 5.5 to 8.9 mV. The offset budget in doc/comparator.rst is compared there with the Monte Carlo figure.
    * - H
      - The power table gave the latch and SR latch 60 fC a decision, while a near-minimum latch with its SR latch drew 112 to 155 fC on its schematic.
      - high
@@ -171,7 +171,7 @@ Each row is a failing case found against the architecture, with its severity, th
      - The power table gave the preamplifier about 6 uA and the latch, output stage and drivers 4 uA. A lighter cell drew 26.4 to 31.9 uA, of which 17 to 23 uA is switched charge. A sizing search that scores the worst margin over all rows would chase the 10 uA row and shrink the tails and latch until the offset row failed too.
      - high
      - The table carries the measured figures and the 10 uA row is expected to be missed. pixel_current binds, with about 33 uA for the comparator. The sizing score takes the specification's rows alone until all are met.
-     - Row comparator_current and its nine recorded attempts at 25 ns (doc/comparator.rst): the tails gated by the latch's own decision, one inverter a bottom-plate driver and smaller latch and output sizes bring the extracted cell from 43.6 to 48.1 uA to 20.3 to 24.4 uA with offset_3sigma (7.1 mV at worst) and resolve still met; the row stays missed with that figure in signoff/pending. The lumped bench puts the pixel at 32 to 37 uA. pixel_current on the frontend bench and the sizing objective's test (planned:sizing:worst_corner) follow, both in signoff/pending.
+     - Row comparator_current and its nine recorded attempts at 25 ns (doc/comparator.rst): the tails gated by the latch's own decision, one inverter a bottom-plate driver and smaller latch and output sizes bring the extracted cell from 43.6 to 48.1 uA to 20.3 to 24.4 uA with offset_3sigma (7.1 mV at worst, 8.9 mV with EQ2 of row U) and resolve still met; the row stays missed with that figure in signoff/pending. The lumped bench puts the pixel at 32 to 37 uA. pixel_current on the frontend bench and the sizing objective's test (planned:sizing:worst_corner) follow, both in signoff/pending.
    * - Q
      - The buffer tail is switched at its source, so its channel charge (about 17 fC at 40 uA) leaves VB at every EVAL and returns at the sampling instant, and the preamplifier's tails share VB. A bench with two pixels hides how a row of eight kicks one line.
      - medium
@@ -192,3 +192,8 @@ Each row is a failing case found against the architecture, with its severity, th
      - low
      - The noise bench reads the preamplifier's input difference just before STROBE, divided by the attenuation, with trnoise sources on the preamplifier's devices too.
      - Open. Row snr with the noise bench (pixel:spec:snr in signoff/pending).
+   * - U
+     - After 150 mV of the same sign, ss_hot decided 5 mV wrong, stage 2 holding the last decision.
+     - high
+     - EQ2, a PMOS on EN, joins DA2 and DB2 while the tails stop.
+     - tests/test_recovery.py, extracted cell, four corners.

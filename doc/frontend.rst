@@ -138,7 +138,7 @@ Front end on lumped loads
 
 ``benches/lumped.sp`` is the development bench of the front end. It has the loads of the compare bench and, for each of a ridge and a valley pixel, the switches (plate PMOS 1/0.45, shield PMOS 4/0.45, NS reset NMOS 0.5/0.45, a transmission gate of 0.5/0.45 devices, tail switch NMOS 4/0.45), buffer5t and the sampling comparator with INP on SHIELD and INN on VREF. VREF is 0.665 VDD, between the ridge and valley levels, from a source that rises with the supplies over the first 1 ns and is DC after that. The phases are those of ``benches/phases.sp``. The bench starts from power-up and counts every conversion, the first included. It is not a row of the sign-off; it runs with ``signoff sim signoff/pixel.toml lumped --corner C``.
 
-.. list-table:: Lumped front end with the sampling comparator at 25 ns, ``signoff sim signoff/pixel.toml lumped`` at the commit that brings the comparator with gated tails (extracted cells)
+.. list-table:: Lumped front end with the sampling comparator at 25 ns, ``signoff sim signoff/pixel.toml lumped`` at the commit that brings the comparator's equaliser EQ2 (extracted cells)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -151,8 +151,8 @@ Front end on lumped loads
      - 692
      - 912
    * - Tracking at the sampling instant, worst (mV)
-     - 12.5
-     - 14.6
+     - 12.4
+     - 14.5
      - 11.1
    * - Shield below VDD at the end of PRE (mV)
      - 0.1
@@ -163,21 +163,21 @@ Front end on lumped loads
      - 1.67
      - 1.86
    * - VB swing in EVAL (mV)
-     - 18.9
-     - 20.0
+     - 19.0
+     - 20.1
      - 18.3
    * - Front end current, per pixel (uA)
-     - 14.6
+     - 14.5
      - 14.1
      - 15.0
    * - Comparator current, per pixel (uA)
-     - 19.9
-     - 18.3
-     - 21.9
+     - 19.7
+     - 18.1
+     - 21.8
    * - Pixel current, front end and comparator (uA)
-     - 34.5
-     - 32.4
-     - 36.9
+     - 34.3
+     - 32.3
+     - 36.8
    * - Wrong decisions
      - 0
      - 0

@@ -29,7 +29,7 @@ RESOLUTION_MV = 0.04
 
 PARTS = (
     ('first stage', r'(M1|MT1|MG1|PD1|PX1)\w*'),
-    ('second stage', r'(M2|MT2|MG2|PD2|PX2)\w*'),
+    ('second stage', r'(M2|MT2|MG2|PD2|PX2|EQ2)\w*'),
     ('auto-zero switches', r'AZ\w*'),
     ('bottom-plate switches', r'(SA|SB|DZ|DY|DS|DT)\w*'),
     ('latch', r'(LI|LN|LP|LR|LT)\w*'),

@@ -132,6 +132,10 @@ def devices(sizes):
                      for k in (1, 2)] for index, stage in ((1, one), (2, two))}
     loads = {index: stage_loads(index, sizes[f"stage{index}"]) for index in (1, 2)}
 
+    # while the tails are stopped, stage 2's outputs are joined, so that the next auto-zero starts from the same
+    # state whatever the last decision was; the cell source sits on the left, where side A lies
+    equaliser = p("EQ2", "DB2", "EN", "DA2", sw["equalise_w"], sw["p_l"])
+
     # StrongARM latch; DB2 rises above DA2 when INP was above INN at the sampling instant
     ln1 = n("LN1", "Q1", "Q2", "P1", latch["n_w"], latch["n_l"])
     li1 = n("LI1", "P1", "DB2", "LS", latch["in_w"], latch["in_l"])
@@ -183,7 +187,7 @@ def devices(sizes):
         [ntap[6], zero1a, spacer[0], ntap[8], *loads[1], ntap[9], spacer[1], zero1b, ntap[7]],
         [ptap[4], gates[1], tails1[0], dummy[1][0], *pair1, dummy[1][1], tails1[1], edge[0], ptap[5]],
         [ptap[6], gates[2], tails2[0], dummy[2][0], *pair2, dummy[2][1], tails2[1], edge[1], ptap[7]],
-        [ntap[2], zero2a, *loads[2], zero2b, ntap[3]],
+        [ntap[2], zero2a, *loads[2][:2], equaliser, *loads[2][2:], zero2b, ntap[3]],
         [ptap[8], enable["R1"], na, nb, in2, ln2, li2, *lt, li1, ln1, in1, nd, nc, enable["S1"], ptap[9]],
         [ntap[4], enable_p["R1"], pa, pb, ip2, lp2, lr2, lr4, lr3, lr1, lp1, ip1, pd, pc, enable_p["S1"], ntap[5]],
     ]
