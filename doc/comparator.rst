@@ -210,8 +210,8 @@ The figures come from ``signoff run signoff/pixel.toml`` on the extracted cell a
      - met
    * - comparator_load_vref
      - 20 fF
-     - 16.1 to 18.0 fF
-     - met
+     - 16.1 to 18.0 fF during EVAL; over 20 fF in the hold window, when both plates sit on INN
+     - met during EVAL, not met in the hold window
    * - comparator.area_um2 (goal)
      - 1000 um2
      - 995.5 um2
