@@ -1,6 +1,7 @@
 """The lumped front end and compare benches measured again from their waveforms, on the schematics."""
 
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -146,8 +147,10 @@ def test_lumped_decides_every_conversion(lumped, corner, arrangement):
 def test_comparator_leaves_the_tracking(lumped, corner):
     loaded, _ = lumped(corner, 'fingers')
     unloaded, _ = lumped(corner, 'fingers', comparator=False)
-    # the sign-off's rshunt of 1e12 ohm leaves the comparator's empty supply a few pA
-    assert abs(unloaded['icomp_ua']) < 1e-4, 'the run without the comparator still draws comparator current'
+    # the comparators' empty supply node still has the sign-off's rshunt to ground, shared by the two pixels
+    shunt = spice.number(re.search(r'\brshunt=(\S+)', spice.OPTIONS)[1])
+    assert unloaded['icomp_ua'] == pytest.approx(1e6 * spice.CORNERS[corner].vdd / shunt / 2, rel=0.01), \
+        'the run without the comparator still draws comparator current'
     assert abs(loaded['track_mv'] - unloaded['track_mv']) <= TRACKING_SHIFT_MV
 
 
